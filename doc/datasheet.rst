@@ -1,0 +1,99 @@
+Porlune datasheet
+=================
+
+Porlune is a bandpass delta-sigma modulator hard macro on IHP SG13G2. It samples a 10.7 MHz IF at
+fs = 42.8 MS/s, twice the 21.4 MHz CLOCK, and delivers a one-bit stream whose noise is shaped away
+from fs/4. Two double-sampled switched-capacitor resonators, each built around one fully
+differential folded-cascode OTA, form a fourth-order bandpass loop with a single-bit quantizer and
+DAC. A wake sequencer starts the bias, resets the resonators and raises valid.
+
+All figures below come from the transistor-level schematic with estimated wire loads, unless a
+row says otherwise. Each names the run that made it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - clock
+     - input
+     - 21.4 MHz, 0 to vdd, AC-coupled inside; one sample per half period
+   * - power_down
+     - input
+     - asynchronous, active high; must be high while the supply rises
+   * - inp, inn
+     - input
+     - differential input, common mode at vcm, 1.0 V differential peak full scale
+   * - vrefp, vrefn
+     - reference
+     - 0.85 V and 0.35 V, decoupled on chip (9.6 pF each)
+   * - vcm
+     - reference
+     - 0.6 V, signal and output common mode
+   * - vcmi
+     - reference
+     - 0.30 V, OTA input common mode
+   * - dout
+     - output
+     - bit stream, one bit a half period of clock
+   * - valid
+     - output
+     - high once the wake sequence has finished
+
+Operation
+---------
+
+We sample on both clock edges. Set A of each resonator works on the samples that end at rising
+clock edges and set B on those that end at falling edges. dout changes a few nanoseconds after
+each clock edge and is read by the user on the following edge (the bit of the half period that
+just ended is stable from about 5 ns after an edge to the next edge at every corner).
+
+Because the two sets sample on opposite edges, the clock's duty cycle sets the skew between them.
+A duty-cycle error of delta (as a fraction of the period) gives an in-channel image at fs/2 - fin
+of about pi fin delta / fclock relative to the tone, so the user must supply the clock with its
+duty cycle within 50 +/- 0.006 % (3 ps) to keep that image at -80 dBc. The receiver is
+AC-coupled and switches at the clock's own mean, so the input's levels and offsets do not enter.
+
+Wake sequence
+-------------
+
+power_down gates the clock at the receiver, stops the phases, powers the bias down and clears the
+sequencer. After power_down falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock cycles
+     - Active
+   * - synchronizer
+     - 2
+     -
+   * - bias start
+     - 16
+     - bias_enable
+   * - reset
+     - 4
+     - bias_enable, clock_enable, resonator_reset
+   * - settle
+     - 2
+     - bias_enable, clock_enable
+   * - run
+     - until power_down
+     - bias_enable, clock_enable, valid
+
+power_down must be held high while the supply ramps. The sequencer's flops power up in any state;
+every state that the sequence never visits leads back to its start, but with power_down low from
+power-up the first cycles are not defined.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE

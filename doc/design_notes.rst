@@ -1,0 +1,153 @@
+Design notes
+============
+
+Each note gives what was seen, its cause, the fix and the run that shows the fix. Runs named
+"scratch" were private decks outside the repository. Runs named by bench and corner are
+``signoff sim`` runs of 2026-12-20 on the schematic.
+
+OTA and resonators
+------------------
+
+Folded cascode gain of 43 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first folded cascode, with plain NMOS cascodes, gave 43 dB of DC gain at tt and 0 V
+output (scratch ``ota/dcop.py``, tt). The lv NMOS keeps a gm/gds of only 15 to 20 at the
+0.2 to 0.35 V it gets in the fold (scratch ``char/intr.py``), so the NMOS side of the output
+resistance stayed near 57 kohm, whatever the length. We regulated both NMOS cascodes with a
+one-transistor booster each (XMAP, XMAN). The same script then gave 63 dB at tt, and the
+ota bench gives 61.8 dB at tt, 60.3 dB at ss_cold, 55.3 dB at ss_hot and 62.0 dB at ff_hot,
+the lowest of the four points at +/-0.3 V.
+
+Output common mode 40 mV high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CMFB capacitors refreshed to the gate voltage of the fixed sinks, the output
+common mode sat at 0.637 V (scratch ``ota/dcop.py``, tt). The sinks run at 0.16 V while their
+diode runs at 0.37 V, and the PMOS currents came out 18 % high, so the controlled sinks
+needed 40 mV more than the diode. The refresh voltage now comes from a one-sixth copy of one
+half of the OTA (cmref), and a diode-connected NMOS (XMBS) drops the drain of the mirror that
+feeds the PMOS diode to the diode's level. The output common mode is now 0.594 to 0.603 V at
+tt, ss_cold and ff_hot (same script with the final cell).
+
+Gain of 53 dB at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot (1.08 V, 85 C) the gain at +0.3 V fell to 52.8 dB (scratch ``ota/dcop.py``) because
+the top PMOS cascode left saturation: the two top devices share 0.33 V there and each needed
+0.16 V. We lowered the current density of both top devices (PMOS fingers at 6.7 uA instead of
+10 uA) and moved the cascode bias with a wider XMBPC. The same script gives 56.5 dB at ss_hot
+and 55.0 dB at ff with 1.08 V, and at least 60 dB at the three corners of the brief.
+
+Transmission gates at the first resonator's input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A transmission gate sized for Ron x CS1 of 50 ps (160 um a device at L = 0.3 um) held a
+-6 dBFS tone with its third-order product at -47.7 dBc (scratch ``tgsamp/run_tg160.sp``
+through ``benches/sampling.py``, ss_cold). Both devices sit within 60 mV of their threshold
+near 0.6 V at ss_cold (threshold bench, ss_cold: 422 mV for the NMOS and 553 mV for the PMOS
+with the source at 0.6 V), so the on-resistance changes by a factor of eight over the swing.
+The eight input switches of the first resonator are bootstrapped. The sampling bench gives
+-97.3 dBc at tt, -99.0 dBc at ss_cold, -95.4 dBc at ss_hot and -89.2 dBc at ff_hot.
+
+Loop gain of -79 dB in the ota bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first AC run of the ota bench showed a loop gain far below 0 dB at every frequency. The
+reset source was high at time zero, so the reset switches held both the virtual grounds and
+the outputs. The bench now holds reset low in the AC state. The ota bench at tt then gives a
+crossover of 96 MHz for the first resonator.
+
+Operating point of the AC state off by 140 mV
+----------------------------------------------
+
+The sources that set the DC level of the cut nodes went through 1 Gohm, and the gate leakage
+of the input pair won: the outputs sat at 0.74 V. At 10 Mohm they sit at 0.603 V (scratch
+``otab/dbg2.sp``, tt), and the resistors still act only below 100 kHz.
+
+Operating point search of 22 s
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each operating point of the two resonators took 3400 iterations and 22 s, because the
+floating capacitor nodes left the matrix nearly singular. With ``.options rshunt=1e10`` it
+takes 45 iterations (scratch ``res/tran.py``, tt). Ten gigaohm leaks 30 to 60 pA, far less
+than the off switches at 85 C.
+
+Noisy gain from a slow ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first gain measurement ramped the outputs at 2 V/us and read the slope between 0.27 V and
+0.33 V. The two sides of the first OTA read 878 and 2232 (ota bench, tt), because the tracking
+error of the ramp (5.6 mV at the inputs) changed along the ramp by more than the static error.
+The bench now servoes each output to held levels (+0.25, +0.35, 0, -0.25, -0.35 V) and reads
+the inputs after 60 ns at each. The four values at tt are 1230, 1235, 1243 and 1253.
+
+Recursion residual of 2 % at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check of y[n] = -y[n-2] - (CS/CF) x[n-2] first left 2.4 % of the input term at ss_cold
+(scratch ``res/tran.py``). The output was read at the E fall, where the opening switches kick
+it. Read 1.3 ns before the E fall, the residual is at most 0.06 mV on a 33 mV input term at
+ss_cold and tt, and 0.24 mV on 42 mV at ff_hot (same script).
+
+
+Bias and sequencer
+------------------
+
+Bias off current of 192 nA
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut drew 192 nA from the supply with enable low at ff_hot (scratch
+operating point ``off.sp``, 2026-12-20), against a few nA wanted. XM2
+(16 um / 2 um) was off across the supply and leaked 159 nA, the start-up
+device XMs3 (1 um / 1 um) 12 nA and the enable inverter's NMOS 7 nA. Long lv
+NMOS leak more than short ones in this kit, because their threshold falls
+with length (8 nA/um at L = 2 um against 1.9 nA/um at 0.13 um, ff_hot,
+Vgs = 0, scratch ``leak.sp``). Gate tunnelling adds about 4 nA/um2 on an NMOS
+with its gate high at ff_hot (scratch ``gate.sp``).
+
+We put XMreturn, a short NMOS switch gated by enable, under the resistor and
+returned XMs3 through the resistor, so in power-down neither XM2 nor XMs3 is
+across the supply. Every NMOS that is off across the supply or has its gate
+high in power-down is now short and narrow, and the PMOS mirrors went from
+W/L = 8 to 4 to halve their leakage. The bias bench at ff_hot gives
+off_na = 4.55 (bias, ff_hot, 2026-12-20).
+
+Start-up measured as negative
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first bias bench printed start times of -1.03 us and -1.15 us (bias, tt,
+2026-12-20) and left a file named ``0.1`` in the run folder. In an ngspice
+``let``, ``>`` redirects output, so the comparison was never made. We use
+``gt`` and ``le`` instead, and the next run gave start_us = 0.052
+(bias, tt, 2026-12-20).
+
+Valid high for one cycle from a power-up state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first RTL gated only bias_enable with the synchronizer's first stage.
+From the unvisited power-up state released = 0, SETTLE, count = 1, the next
+step was 0101, so valid was high for one cycle on the way back to OFF
+(scratch Icarus testbench ``tb_states.sv`` over all 512 states). Every flop is
+now loaded with zero while released is low. From OFF only bias_enable then
+depends on released, so the synchronizer still has one destination. The same
+testbench shows every unvisited state passing through OFF with a zero count
+and then taking exactly 24 edges to valid.
+
+Synthesis check failing on the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``check -assert`` reported the four outputs as undriven, because the kit cells
+were unknown boxes with no pin directions. The script now reads the Liberty
+with ``read_liberty -lib`` first. Mapping also left one inverter on
+power_down for each flop (nine in all), and ``opt -purge`` after
+``dfflibmap`` merges them into one.
+
+Slow cosim bench
+~~~~~~~~~~~~~~~~
+
+With a 0.1 ns time step the d_cosim bench took 24 s of CPU at tt and the
+standard-cell view 340 s, almost all of it in PSP model evaluation of the
+kit cells. A 1 ns step moves wake_cycles by less than 0.0001 and brings the
+d_cosim bench to 13 s of signoff CPU (sequencer_cosim, tt, 2026-12-20) and the
+standard-cell view to 114 s (scratch ``cells_tt.sp``, 2026-12-20).

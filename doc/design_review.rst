@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic, with
+difference-equation runs of the loop and no circuit simulation. A second reading of the plan against
+the specification added cases R1 to R4. Each fault below names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 16 8
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - The comparator was strobed before the phase's switches opened and its SR latch drove the DAC
+       directly, so the bit of sample n reached the capacitors of sample n+1. A -6 dBFS tone then reads
+       5.2 dB low and R1 clips.
+     - high
+     - porlune_dac keeps one bit latch a set, loaded early in that set's charging phase and held to its
+       end. The comparator is strobed on the early fall while R2 is still in closed loop.
+     - modulator bench (dac_bit_errors, tone_error_db), comparator bench (dac_bit_errors)
+     - STATUS_DR1
+   * - DR2
+     - In power-down the sequencer was only held in reset while CLOCK ran. Each flop's clock pin costs
+       0.4 to 0.6 uA at 21.4 MHz and 85 C, so the flops alone break the 5 uA row.
+     - high
+     - power_down gates CLOCK at the receiver before any fan-out. Off devices across the supply are held
+       to about 300 um of width.
+     - power bench at tt, ss_hot and ff_hot at 85 C, printing each block's current
+     - STATUS_DR2
+   * - DR3
+     - Set A samples on one CLOCK edge and set B on the other. A skew of 10 ps puts an image at
+       fs/2 - fin at -69.5 dBc inside the channel, and a receiver threshold that moves over the corners
+       gives 7 to 12 ps.
+     - medium
+     - AC-coupled, self-biased CLOCK receiver and one edge path that the divider steers to E1 to E4.
+       Skew budget 3 ps at every corner.
+     - phases bench (skew_ps), modulator bench (image_dbc); the model and image benches are not built
+     - STATUS_DR3
+   * - DR4
+     - The plan took 0.20 V for the threshold of a long NMOS, where the kit gives 0.34 V at 0.3 um. Input
+       switches sized only for Ron CS1 of 50 ps make a third-order product near -67 dBc, and a 0.13 um
+       input pair at 0.35 V input common mode leaves its tail in triode at ss_cold.
+     - medium
+     - VCMI of 0.30 V, input pair L of 0.3 um or more, transmission gates sized at ss_cold and 0.6 V,
+       input switches held to 80 dB below the tone for their third-order product.
+     - threshold bench, sampling bench (third_order_dbc) at ss_cold
+     - STATUS_DR4
+   * - DR5
+     - 128 samples of the tone hold 32.25 cycles. A rectangular window scatters the wake step by up to
+       0.9 dB on an ideal loop.
+     - medium
+     - Hann-windowed DFT at the tone frequency over each 128-sample block.
+     - tests/test_spectrum.py: ideal loop at 64 phases below 0.1 dB, a 1 dB step read as 1.0 dB in both
+       orders
+     - fixed
+   * - DR6
+     - The whole-modulator run was budgeted at 30 min, which is also the default bench limit.
+     - medium
+     - Bench limit of 60 min on the modulator bench, 3 us or less of power-down in the power bench, and
+       planted faults only on the short benches.
+     - CPU time of the modulator run at tt and ss_cold, recorded in the README
+     - STATUS_DR6
+   * - DR7
+     - CD2 of 0.16 pF gave an out-of-band gain above 1.5.
+     - low
+     - CD2 = 0.15 pF, out-of-band gain 1.475.
+     - the model's NTF test from the netlists' capacitors (model not built)
+     - not built
+   * - DR8
+     - The quoted SQNR came from one tone placement and ranges from 77.2 to 80.1 dB over eight.
+     - low
+     - None now. The 76 dB stretch stays a stretch.
+     - model bench, lowest SNDR over several placements (model not built)
+     - not built
+   * - R1
+     - Sampled capacitor mismatch between sets A and B is left out of the SNDR budget. A 0.11%
+       gain difference between the sets puts an image at fs/2 - fin at -65 dBc, inside the channel,
+       so a one-sigma part reaches about 64.5 dB against 70 dB. The model took capacitor errors
+       only in the image bench.
+     - high
+     - The model's SNDR must include the sampled capacitor mismatch of both sets, and the budget
+       must carry that image. If 70 dB does not hold, the sets' gains are to be equalized (for
+       example by rotating R1's input and DAC capacitors between even and odd samples).
+     - model bench (not built)
+     - not built, listed
+   * - R2
+     - Only one row was to be held on the extracted first resonator. Wiring at the virtual
+       grounds and outputs can move settling and both phase margins, and 0.8 fF of extra
+       plate-to-plate wiring on one set's DAC capacitors is a 0.1% set mismatch (-66 dBc image).
+     - medium
+     - Gain, settling, both phase margins and the whole-modulator rows run with the extracted
+       first resonator at every corner, and the model takes its systematic set mismatch from the
+       same netlist.
+     - analog configuration of the drawn resonator (not built)
+     - not built, listed
+   * - R3
+     - P1 to P4 repeat at fs/4. Unequal switch and wiring charge between P2 and P4 (or P1 and P3)
+       enters R1 as an input exactly at fs/4, and 0.13 fC of difference is already a -70 dBc line.
+       Neither the budget nor the model has the term.
+     - medium
+     - A budget for the fs/4 line, measured with the extracted resonator and switch mismatch and
+       added to the model's SNDR; balanced P1/P3 and P2/P4 coupling in the layout.
+     - none yet: a 512-sample transistor record cannot resolve it (its bins near fs/4 read about
+       -42 dBc even for the ideal loop)
+     - still open, listed
+   * - R4
+     - The sequencer's flops power up in any state. With power_down held low from power-up they
+       can start in the run state, with valid high before the bias has started, or in a state
+       outside the sequence.
+     - medium
+     - Every state that the sequence never visits leads back to its start (checked over all 512
+       states in a scratch Icarus run), and the datasheet requires power_down high while the
+       supply rises.
+     - the power-up sequence goes into the Icarus reset test of the sequencer bench (not built)
+     - fixed in the logic and the datasheet, test listed

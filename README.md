@@ -1,0 +1,56 @@
+# Porlune
+
+Porlune is a hard-macro bandpass delta-sigma modulator on IHP SG13G2 for a narrowband radio receiver. It digitizes a 10.7 MHz IF directly at 42.8 MS/s, with the noise-transfer notch at fs/4, and is meant to hold 70 dB SNDR in a 200 kHz channel at -6 dBFS. Full scale is 1.0 V differential peak. The loop is a second-order lowpass prototype mapped by z^-1 -> -z^-2 into two resonators, and each resonator is a double-sampled switched-capacitor circuit: two capacitor sets swap roles every half clock period, so one OTA serves both halves of a 21.4 MHz bench clock.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, cap_cmim and rppd. The power-down and wake sequencer is synthesizable SystemVerilog, run with the transistors through ngspice's d_cosim.
+
+## Block diagram
+
+```
+             +-------------+     +-------------+     +------------+
+ inp, inn -->| resonator 1 |-r1->| resonator 2 |-r2->| comparator |--bit--+--> dout
+             | OTA1, A / B |     | OTA2, A / B |     | StrongARM  |       |
+             +-------------+     +-------------+     +------------+       |
+                ^      ^            ^      ^                              v
+                |      +--- dacap, dacan, dacbp, dacbn ---------------+  DAC  |<-- vrefp, vrefn, vcm
+             ibias1                 ibias2                          +-------+
+                +----- bias <------+
+                         ^ bias_enable
+ power_down ----> sequencer ----> clock_enable, resonator_reset, valid --> valid
+                         ^ clock_gated
+ clock ---------> phases: receiver, gate, divide by 2, P1..P4, E1..E4 --> every switch
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the machine, and `.ci/run` checks for each of them:
+
+- `signoff`, the sign-off command. `signoff run signoff/porlune.toml` is the sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
+- ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog, Yosys with `read_slang`, Python 3 with NumPy.
+- The IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`, with its compiled PSP models and `sg13g2_stdcell`).
+
+## Getting started
+
+```
+make modulator     # whole modulator at tt: tone, wake and DAC-bit figures
+make check         # unit tests, then the whole sign-off; this is what CI runs
+```
+
+One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| circuits/ | one subcircuit a file, and the top cell porlune_modulator |
+| rtl/ | the sequencer and its d_cosim view |
+| flow/ | the synthesis of the sequencer onto kit standard cells for the power bench |
+| benches/ | ngspice decks and the measurement code that reads their output |
+| model/ | the ideal difference-equation loop that the measurement tests use |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests of the measurement code |
+| doc/ | datasheet, design review, design notes |
