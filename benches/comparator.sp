@@ -92,28 +92,28 @@ Xload_ap dacap switch_low plate_load
 Xload_an dacan switch_low plate_load
 Xload_bp dacbp switch_low plate_load
 Xload_bn dacbn switch_low plate_load
-* Each phase line carries 0.4 pF of switch gates and route. Plain capacitors stand in here, since
-* the phases bench loads the lines with real gates.
-Cline_p1 p1 0 0.4p
-Cline_p2 p2 0 0.4p
-Cline_p3 p3 0 0.4p
-Cline_p4 p4 0 0.4p
-Cline_e1 e1 0 0.4p
-Cline_e2 e2 0 0.4p
-Cline_e3 e3 0 0.4p
-Cline_e4 e4 0 0.4p
-Cline_odd odd 0 0.4p
-Cline_even even 0 0.4p
-Cline_p1b p1b 0 0.4p
-Cline_p2b p2b 0 0.4p
-Cline_p3b p3b 0 0.4p
-Cline_p4b p4b 0 0.4p
-Cline_e1b e1b 0 0.4p
-Cline_e2b e2b 0 0.4p
-Cline_e3b e3b 0 0.4p
-Cline_e4b e4b 0 0.4p
-Cline_oddb oddb 0 0.4p
-Cline_evenb evenb 0 0.4p
+* Each phase line carries its switch gates and route, as plain capacitors here since the phases
+* bench loads the lines with real gates. Nothing uses the E complements, so they carry route only.
+Cline_p1 p1 0 0.5p
+Cline_p2 p2 0 0.5p
+Cline_p3 p3 0 0.5p
+Cline_p4 p4 0 0.5p
+Cline_e1 e1 0 0.2p
+Cline_e2 e2 0 0.2p
+Cline_e3 e3 0 0.2p
+Cline_e4 e4 0 0.2p
+Cline_odd odd 0 0.3p
+Cline_even even 0 0.3p
+Cline_p1b p1b 0 0.45p
+Cline_p2b p2b 0 0.45p
+Cline_p3b p3b 0 0.45p
+Cline_p4b p4b 0 0.45p
+Cline_e1b e1b 0 60f
+Cline_e2b e2b 0 60f
+Cline_e3b e3b 0 60f
+Cline_e4b e4b 0 60f
+Cline_oddb oddb 0 0.25p
+Cline_evenb evenb 0 0.25p
 
 .csparam supply={vdd}
 .csparam period={tclock}

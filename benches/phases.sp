@@ -26,41 +26,44 @@ Xphases vdd 0 clock power_down enable clock_gated p1 p2 p3 p4 p1b p2b p3b p4b
 + e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_phases
 
 * LINE LOADS
-* Switch gates of both resonators, the DAC and the OTAs' CMFB, about 0.4 pF a line with the route.
-.subckt true_line_load line low
-XMgate low line low 0 sg13_lv_nmos w=300u l=0.13u ng=30 as=51p ad=57p ps=320.4u pd=311.4u
+* Switch gates of both resonators, the OTAs' CMFB and the DAC, with 60 fF of route. Gate
+* capacitance is about 1.5 fF/um (NMOS) and 1.1 fF/um (PMOS) here, so the units give 0.5 pF (P),
+* 0.2 pF (E), 0.3 pF (odd, even), 0.45 pF (P complements) and 0.25 pF (odd, even complements).
+.subckt true_line_load line low units=1
+XMgate low line low 0 sg13_lv_nmos w=10u l=0.13u m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Croute line 0 {wire}
 .ends
-.subckt bar_line_load line mid supply
-XMgate mid line mid supply sg13_lv_pmos w=370u l=0.13u ng=37 as=65.28p ad=65.28p ps=419.84u pd=419.84u
+.subckt bar_line_load line mid supply units=1
+XMgate mid line mid supply sg13_lv_pmos w=10u l=0.13u m={units} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Croute line 0 {wire}
 .ends
-Xload_p1 p1 switch_low true_line_load
-Xload_p2 p2 switch_low true_line_load
-Xload_p3 p3 switch_low true_line_load
-Xload_p4 p4 switch_low true_line_load
-Xload_e1 e1 switch_low true_line_load
-Xload_e2 e2 switch_low true_line_load
-Xload_e3 e3 switch_low true_line_load
-Xload_e4 e4 switch_low true_line_load
-Xload_odd odd switch_low true_line_load
-Xload_even even switch_low true_line_load
-Xload_p1b p1b switch_mid vdd_logic bar_line_load
-Xload_p2b p2b switch_mid vdd_logic bar_line_load
-Xload_p3b p3b switch_mid vdd_logic bar_line_load
-Xload_p4b p4b switch_mid vdd_logic bar_line_load
-Xload_e1b e1b switch_mid vdd_logic bar_line_load
-Xload_e2b e2b switch_mid vdd_logic bar_line_load
-Xload_e3b e3b switch_mid vdd_logic bar_line_load
-Xload_e4b e4b switch_mid vdd_logic bar_line_load
-Xload_oddb oddb switch_mid vdd_logic bar_line_load
-Xload_evenb evenb switch_mid vdd_logic bar_line_load
+Xload_p1 p1 switch_low true_line_load units=29
+Xload_p2 p2 switch_low true_line_load units=29
+Xload_p3 p3 switch_low true_line_load units=29
+Xload_p4 p4 switch_low true_line_load units=29
+Xload_e1 e1 switch_low true_line_load units=9
+Xload_e2 e2 switch_low true_line_load units=9
+Xload_e3 e3 switch_low true_line_load units=9
+Xload_e4 e4 switch_low true_line_load units=9
+Xload_odd odd switch_low true_line_load units=16
+Xload_even even switch_low true_line_load units=16
+Xload_p1b p1b switch_mid vdd_logic bar_line_load units=35
+Xload_p2b p2b switch_mid vdd_logic bar_line_load units=35
+Xload_p3b p3b switch_mid vdd_logic bar_line_load units=35
+Xload_p4b p4b switch_mid vdd_logic bar_line_load units=35
+Xload_oddb oddb switch_mid vdd_logic bar_line_load units=17
+Xload_evenb evenb switch_mid vdd_logic bar_line_load units=17
+* Nothing uses the E complements, so they carry route only.
+Croute_e1b e1b 0 {wire}
+Croute_e2b e2b 0 {wire}
+Croute_e3b e3b 0 {wire}
+Croute_e4b e4b 0 {wire}
 
 .csparam supply={vdd}
 .csparam period={tclock}
 .control
 save i(vdd) v(clock) v(clock_gated) v(enable) v(p1) v(p2) v(p3) v(p4) v(e1) v(e2) v(e3) v(e4)
-+ v(p1b) v(e1b) v(odd) v(even) v(oddb) v(evenb)
++ v(p1b) v(odd) v(even) v(oddb) v(evenb)
 tran 1n 1.3u
 let half = supply/2
 let low_level = supply*0.1
@@ -190,17 +193,19 @@ echo "run_ua = $&run_ua"
 * EDGES OF THE SLOWEST LINES
 meas tran rise_p1 trig v(p1) val=$&low_level rise=4 targ v(p1) val=$&high_level rise=4
 meas tran fall_p1 trig v(p1) val=$&high_level fall=4 targ v(p1) val=$&low_level fall=4
-meas tran rise_e1b trig v(e1b) val=$&low_level rise=4 targ v(e1b) val=$&high_level rise=4
-meas tran fall_e1b trig v(e1b) val=$&high_level fall=4 targ v(e1b) val=$&low_level fall=4
+meas tran rise_p1b trig v(p1b) val=$&low_level rise=4 targ v(p1b) val=$&high_level rise=4
+meas tran fall_p1b trig v(p1b) val=$&high_level fall=4 targ v(p1b) val=$&low_level fall=4
+meas tran fall_e1 trig v(e1) val=$&high_level fall=4 targ v(e1) val=$&low_level fall=4
 meas tran rise_odd trig v(odd) val=$&low_level rise=3 targ v(odd) val=$&high_level rise=3
 meas tran fall_evenb trig v(evenb) val=$&high_level fall=3 targ v(evenb) val=$&low_level fall=3
-let edges = vector(6)
+let edges = vector(7)
 let edges[0] = rise_p1
 let edges[1] = fall_p1
-let edges[2] = rise_e1b
-let edges[3] = fall_e1b
-let edges[4] = rise_odd
-let edges[5] = fall_evenb
+let edges[2] = rise_p1b
+let edges[3] = fall_p1b
+let edges[4] = fall_e1
+let edges[5] = rise_odd
+let edges[6] = fall_evenb
 let edge_ns = vecmax(edges)*1e9
 echo "edge_ns = $&edge_ns"
 .endc

@@ -42,8 +42,10 @@ Xmod vdd 0 clock power_down inp inn vrefp vrefn vcm vcmi dout valid porlune_modu
 Xdout_load dout_load dout vdd 0 sg13g2_buf_1
 Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 
-* Same tolerances as the modulator bench, which this run resembles.
-.options method=gear reltol=2e-3 chgtol=1e-13
+* The modulator bench's loose charge tolerance let a 140 ps step cross the first clock edge of
+* the standard-cell flops here, and the next step then never converged. The 10 Gohm shunts
+* that the modulator bench needs in power-down add at most 0.2 uA here.
+.options method=gear reltol=1e-3 rshunt=1e10
 .csparam supply={vdd}
 .control
 save i(vdd) v(valid) @r.xmod.rrail_bias[i] @r.xmod.rrail_phases[i] @r.xmod.rrail_logic[i] @r.xmod.rrail_r1[i]

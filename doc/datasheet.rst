@@ -89,9 +89,10 @@ sequencer. After power_down falls:
      - until power_down
      - bias_enable, clock_enable, valid
 
-power_down must be held high while the supply ramps. The sequencer's flops power up in any state;
-every state that the sequence never visits leads back to its start, but with power_down low from
-power-up the first cycles are not defined.
+power_down must be held high while the supply ramps, and until the supply is within its range.
+The sequencer's flops power up in any state. Every state that the sequence never visits leads
+back to its start, but a flop set that powers up in the run step stays there, with valid high,
+no resonator reset and a bias that has had no time to start.
 
 Characteristics
 ---------------

@@ -59,7 +59,7 @@ the outputs. The bench now holds reset low in the AC state. The ota bench at tt 
 crossover of 96 MHz for the first resonator.
 
 Operating point of the AC state off by 140 mV
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sources that set the DC level of the cut nodes went through 1 Gohm, and the gate leakage
 of the input pair won: the outputs sat at 0.74 V. At 10 Mohm they sit at 0.603 V (scratch
@@ -151,3 +151,123 @@ standard-cell view 340 s, almost all of it in PSP model evaluation of the
 kit cells. A 1 ns step moves wake_cycles by less than 0.0001 and brings the
 d_cosim bench to 13 s of signoff CPU (sequencer_cosim, tt, 2026-12-20) and the
 standard-cell view to 114 s (scratch ``cells_tt.sp``, 2026-12-20).
+
+
+Phases, comparator and DAC
+--------------------------
+
+Run latch fought itself in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phases bench at tt drew 23.7 uA from the first phase generator in power-down. Its run latch
+took ``run_bar = NOR(run_store, asleep)``, so power-down forced run high while enable was low,
+and the two fought through the hold gates. ``run_bar = NAND(run_store, awake)`` forces run low,
+and the next run at tt read 0.017 uA (scratch).
+
+Differential receiver gave 200 to 340 ps of skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A CLOCK receiver with an NMOS pair against a fixed reference first held the wrong side, because
+the winning side of a cross-coupled load carries no current. With diode loads added it switched,
+but the set A to set B skew at the edge pulse was 213 to 340 ps at tt (scratch). One gate moved
+and the other did not, so rising and falling edges saw opposite common-mode steps. We replaced
+it with a self-biased inverter whose input rests at the trip point of a matched replica through
+an AC coupling capacitor, a second equal inverter, and a splitter whose two crossings are pulled
+together by a weak cross-coupled pair.
+
+Replica fought its own park device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The diode-connected replica, parked at ground in power-down, drew 79 uA at tt (scratch). A
+transmission gate between the replica and the bias resistor now opens in power-down and only
+the resistor end is parked. A header in the receiver cured the current too but moved the skew
+to 11 ps, so it was not kept.
+
+Latches metastable in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the phases stopped nothing moves in the comparator and the DAC, so their latches kept the
+metastable operating point they were solved at. The first comparator read 44.8 uA and the
+first DAC 39.3 uA at tt, and in the macro the power bench read 35.0 and 36.1 uA (power, tt,
+2026-12-21, cells since replaced). The strobe is now a pulse of about 2.5 ns from each E fall,
+a slow copy of it (about 5 ns) rises only when the phases stop and clears bit through a third
+NOR input, and the DAC's bit latches are pass gates that follow bit while their set is not
+charging. The comparator bench then read 0.041 uA for the comparator and 0.033 uA for the DAC
+at ff_hot (scratch ``cmp4b``).
+
+Bit checks compared nothing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator bench first printed dac_bit_errors = 0 while signoff voided the run on warnings
+that vector ``!`` does not exist. The ngspice control language has no ``!=``, and ``>`` inside
+``let`` redirects output to a file. The tests use ``<>`` and ``gt``, each checked on a short
+control script with a known answer, and the decision is read 6.5 ns after the CLOCK edge,
+because at ss_hot bit crosses half the supply about 3.4 ns after it.
+
+Comparator repeated its previous decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lean comparator first read resolve_ns = 187.7 at tt (scratch). The SR latch sat straight on
+the StrongARM outputs, and its gate load, which depends on the latch state, outweighed 1 mV. An
+inverter on each output ahead of a NOR latch gave 0.90 ns at tt (scratch).
+
+Comparator missed 1 mV at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the original 2 um tail and input pair, resolve_ns was 71.4 at ss_cold (scratch), because
+evaluation ends on the next E rise, 1.1 to 1.4 ns after the E fall. The tail and pair are now
+4 um with equal latch halves, and the comparator bench reads 1.81 ns at ss_cold and 0.92 ns at
+tt (comparator, 2026-12-21).
+
+Skew moves with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phases bench reads a set A to set B skew of 0.53 ps at tt, 4.4 ps at ss_cold, 5.1 ps at
+ss_hot and 1.1 ps at ff_hot (phases, 2026-12-21), against the 3 ps budget. Single-edge runs put
+15 to 25 ps of opposite sign in the receiver and in the edge gates, which cancel only near room
+temperature, and wider receiver devices moved every corner the same way (scratch). Four
+mismatch samples at tt read 0.01, 1.3, 3.1 and 10.7 ps (scratch, seeds 1 to 4). Not fixed yet:
+the splitter and the edge gates are still near minimum size and are the next place to spend
+area. The miss is on the pending list.
+
+Phase generator of 322 transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first phase generator (a four-flop one-hot ring and wide drivers) had 322 transistors, the
+DAC 120 and the comparator 53, and the whole-modulator run at tt took 73 min of CPU (scratch,
+2026-12-20). The phase generator is now a two-flop divider with drivers sized for their real
+loads and minimum inverters on the unused E complements (145 transistors), the DAC 56 and the
+comparator 39. The phases bench at tt fell from 223 s to 92 s of CPU.
+
+Whole modulator and benches
+---------------------------
+
+Operating point singular at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The modulator bench at ss_cold stopped at the operating point with every node at NaN
+(modulator, ss_cold, 2026-12-21). In power-down every switch is open, and at -20 C nothing else
+holds the capacitor nodes. The modulator and power benches add 10 Gohm from every node to
+ground (``rshunt``), and the same operating point then solved in 8 s (scratch).
+
+Power bench stopped after the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench at tt stopped 0.35 us after power_down fell with "timestep too small" (power,
+tt, 2026-12-20). The last accepted step, 140 ps long, crossed the first clock edge of the
+standard-cell flops and left a flop node at -0.28 V, and no later step converged. That run also
+had the metastable latches above. The bench now runs with the default charge tolerance and
+reltol=1e-3.
+
+
+Power-down current of 15 uA at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench reads 4.32 uA in power-down at tt and 85 C (power, tt, 2026-12-21), and an
+operating point of the same deck at ff_hot reads 15.3 uA, of which each resonator draws 7 uA
+(scratch). With the bias off, each OTA's diode at vbp carries only the leakage of its NMOS sink,
+so the 900 um of PMOS mirrors on that gate sit at about 0.15 V of source-gate voltage, and the
+120 um NMOS sinks leak at zero gate voltage. A weak park device from vbp to vdd, gated by ibias,
+brought ff_hot to 11.1 uA (scratch, first attempt, not kept). The next attempt is a real enable
+into the OTA that holds vbp at vdd and the sinks' gates at ground. The row is on the pending
+list.

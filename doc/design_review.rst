@@ -79,15 +79,18 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - model bench, lowest SNDR over several placements (model not built)
      - not built
    * - R1
-     - Sampled capacitor mismatch between sets A and B is left out of the SNDR budget. A 0.11%
-       gain difference between the sets puts an image at fs/2 - fin at -65 dBc, inside the channel,
-       so a one-sigma part reaches about 64.5 dB against 70 dB. The model took capacitor errors
-       only in the image bench.
+     - Sampled capacitor mismatch between sets A and B is left out of the SNDR budget. In the
+       difference-equation loop a 0.11% error of set B's input capacitors alone (or of its DAC
+       capacitors alone) puts an image at fs/2 - fin at -65 dBc, inside the channel, so a
+       one-sigma part reaches about 64.5 dB against 70 dB. The same error on both capacitors of a
+       set leaves the image below -85 dBc, so it is each set's ratio of input to DAC capacitance
+       that counts. The model took capacitor errors only in the image bench.
      - high
-     - The model's SNDR must include the sampled capacitor mismatch of both sets, and the budget
-       must carry that image. If 70 dB does not hold, the sets' gains are to be equalized (for
-       example by rotating R1's input and DAC capacitors between even and odd samples).
-     - model bench (not built)
+     - The model's SNDR must include the sampled input and DAC capacitor mismatch of both sets,
+       and the budget must carry that image. If 70 dB does not hold, the sets' ratios are to be
+       equalized (for example by rotating R1's input and DAC capacitors between even and odd
+       samples).
+     - tests/test_set_mismatch.py on the difference-equation loop; model bench (not built)
      - not built, listed
    * - R2
      - Only one row was to be held on the extracted first resonator. Wiring at the virtual
@@ -111,11 +114,11 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - still open, listed
    * - R4
      - The sequencer's flops power up in any state. With power_down held low from power-up they
-       can start in the run state, with valid high before the bias has started, or in a state
-       outside the sequence.
+       can start in the run step, with valid high before the bias has started and no resonator
+       reset, or in a state outside the sequence.
      - medium
-     - Every state that the sequence never visits leads back to its start (checked over all 512
-       states in a scratch Icarus run), and the datasheet requires power_down high while the
-       supply rises.
+     - Every state that the sequence never visits leads back to its start, and the datasheet
+       requires power_down high while the supply rises, which is the only cure for a start in
+       the run step.
      - the power-up sequence goes into the Icarus reset test of the sequencer bench (not built)
      - fixed in the logic and the datasheet, test listed
