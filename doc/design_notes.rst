@@ -250,6 +250,19 @@ The modulator bench at ss_cold stopped at the operating point with every node at
 holds the capacitor nodes. The modulator and power benches add 10 Gohm from every node to
 ground (``rshunt``), and the same operating point then solved in 8 s (scratch).
 
+Modulator run over its 60 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the lean cells the modulator bench still ran out of its 60 minutes at tt and ss_cold, and
+took 59 min at ss_hot and ff_hot (modulator, 2026-12-21, four corners at once). The run log
+says why: ngspice cuts trtol from 7 to 1 whenever the netlist holds XSPICE devices, and the
+d_cosim sequencer and its bridges are such devices, so every step was limited by a truncation
+error seven times tighter than the default. ``set xtrtol=7`` restores the default. A 3 us run at
+tt then took 5.9 min instead of 9.1 min, with half the time points, and the first resonator's
+residual against its difference equation rose from 0.020 to 0.044 mV rms on 78 mV (scratch).
+The trajectories of the two runs part at the first decision after reset, as any two runs of a
+delta-sigma loop with a different step do, so they were compared by that residual.
+
 Power bench stopped after the release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

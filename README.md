@@ -36,11 +36,11 @@ The project needs these tools on the machine, and `.ci/run` checks for each of t
 ## Getting started
 
 ```
-make modulator     # whole modulator at tt: tone, wake and DAC-bit figures
+make modulator     # whole modulator at tt: tone, wake and DAC-bit figures (about 35 min of CPU)
 make check         # unit tests, then the whole sign-off; this is what CI runs
 ```
 
-One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`.
+One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`. `make check` runs every bench at every corner in parallel and takes about 50 minutes on 8 cores, most of it in the four whole-modulator runs.
 
 ## Repository
 
@@ -50,7 +50,7 @@ One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each ru
 | rtl/ | the sequencer and its d_cosim view |
 | flow/ | the synthesis of the sequencer onto kit standard cells for the power bench |
 | benches/ | ngspice decks and the measurement code that reads their output |
-| model/ | the ideal difference-equation loop that the measurement tests use |
+| model/ | the difference-equation loop that the measurement and set-mismatch tests use |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code |
 | doc/ | datasheet, design review, design notes |
