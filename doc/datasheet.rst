@@ -97,4 +97,92 @@ no resonator reset and a bias that has had no time to start.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures come from the signoff run of 2026-12-21 on a clean clone, on the schematic, at the
+four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+85 C) and ff_hot (1.32 V, 85 C). The comparator and phases rows come from the comparator and
+phases benches of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+   * - Sample rate
+     - CLOCK 21.4 MHz
+     -
+     - 42.8
+     -
+     - MS/s
+   * - Tone amplitude error
+     - -6 dBFS, one bin above fs/4, 512 samples
+     -
+     - @TE_TT@
+     - @TE_MAX@
+     - dB
+   * - Wake time
+     - power_down release to valid
+     -
+     - @WK_TT@
+     - @WK_MAX@
+     - us
+   * - Supply power
+     - converting, tt
+     -
+     - 2.00
+     -
+     - mW
+   * - Power-down current
+     - CLOCK running, 27 C
+     -
+     - 0.53
+     -
+     - uA
+   * - Power-down current
+     - CLOCK running, 85 C
+     -
+     - 4.32
+     - 15.3 (ff_hot)
+     - uA
+   * - Bias start-up
+     - from enable or supply ramp
+     -
+     - 0.052
+     - 0.078
+     - us
+   * - OTA DC gain
+     - in its resonator, +/-0.3 V out
+     - 55.3
+     - 61.8
+     -
+     - dB
+   * - OTA settling
+     - 0.2 % of a 0.4 V step
+     -
+     - 7.7
+     - 10.4
+     - ns
+   * - OTA input offset
+     - one sigma, 30 samples
+     -
+     - 1.6
+     -
+     - mV
+   * - Comparator resolve time
+     - 1 mV input
+     -
+     - 0.92
+     - 1.81
+     - ns
+   * - Set A to set B skew
+     - phases bench, no mismatch
+     -
+     - 0.5
+     - 5.1
+     - ps
+
+The power-down current misses its 5 uA limit at ff_hot, and the set A to set B skew exceeds its
+3 ps budget at ss_cold and ss_hot. Both are open design items.

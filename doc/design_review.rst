@@ -21,10 +21,11 @@ the specification added cases R1 to R4. Each fault below names the test or run t
        directly, so the bit of sample n reached the capacitors of sample n+1. A -6 dBFS tone then reads
        5.2 dB low and R1 clips.
      - high
-     - porlune_dac keeps one bit latch a set, loaded early in that set's charging phase and held to its
-       end. The comparator is strobed on the early fall while R2 is still in closed loop.
+     - porlune_dac keeps one bit latch a set, which follows the comparator while that set is not
+       charging and holds through its charging phase. The comparator is strobed on the early fall
+       while R2 is still in closed loop.
      - modulator bench (dac_bit_errors, tone_error_db), comparator bench (dac_bit_errors)
-     - STATUS_DR1
+     - fixed
    * - DR2
      - In power-down the sequencer was only held in reset while CLOCK ran. Each flop's clock pin costs
        0.4 to 0.6 uA at 21.4 MHz and 85 C, so the flops alone break the 5 uA row.
@@ -32,7 +33,7 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - power_down gates CLOCK at the receiver before any fan-out. Off devices across the supply are held
        to about 300 um of width.
      - power bench at tt, ss_hot and ff_hot at 85 C, printing each block's current
-     - STATUS_DR2
+     - open: 0.53 uA at tt, 4.32 uA at tt and 85 C, 15.3 uA at ff_hot and 85 C, listed
    * - DR3
      - Set A samples on one CLOCK edge and set B on the other. A skew of 10 ps puts an image at
        fs/2 - fin at -69.5 dBc inside the channel, and a receiver threshold that moves over the corners
@@ -41,7 +42,7 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - AC-coupled, self-biased CLOCK receiver and one edge path that the divider steers to E1 to E4.
        Skew budget 3 ps at every corner.
      - phases bench (skew_ps), modulator bench (image_dbc); the model and image benches are not built
-     - STATUS_DR3
+     - open: 0.5 to 5.1 ps over the corners, listed
    * - DR4
      - The plan took 0.20 V for the threshold of a long NMOS, where the kit gives 0.34 V at 0.3 um. Input
        switches sized only for Ron CS1 of 50 ps make a third-order product near -67 dBc, and a 0.13 um
@@ -50,7 +51,7 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - VCMI of 0.30 V, input pair L of 0.3 um or more, transmission gates sized at ss_cold and 0.6 V,
        input switches held to 80 dB below the tone for their third-order product.
      - threshold bench, sampling bench (third_order_dbc) at ss_cold
-     - STATUS_DR4
+     - fixed
    * - DR5
      - 128 samples of the tone hold 32.25 cycles. A rectangular window scatters the wake step by up to
        0.9 dB on an ideal loop.
