@@ -97,10 +97,12 @@ no resonator reset and a bias that has had no time to start.
 Characteristics
 ---------------
 
-The figures come from the signoff run of 2026-12-21 on a clean clone, on the schematic, at the
-four corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-85 C) and ff_hot (1.32 V, 85 C). The comparator and phases rows come from the comparator and
-phases benches of the same run.
+The figures come from the schematic, at the corners of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The OTA and bias rows
+come from the signoff run of 2026-12-21, the power rows from the power bench at tt and ff_hot of
+the same day, the comparator and phase rows from their benches of the same day. The tone and
+wake rows come from the modulator bench at tt, and their maximum from runs at ss_hot and ff_hot
+with trtol=1. The modulator bench does not yet run to the end at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -120,14 +122,14 @@ phases benches of the same run.
    * - Tone amplitude error
      - -6 dBFS, one bin above fs/4, 512 samples
      -
-     - @TE_TT@
-     - @TE_MAX@
+     - 0.012
+     - 0.146
      - dB
    * - Wake time
      - power_down release to valid
      -
-     - @WK_TT@
-     - @WK_MAX@
+     - 1.12
+     - 1.12
      - us
    * - Supply power
      - converting, tt

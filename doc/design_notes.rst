@@ -263,6 +263,14 @@ residual against its difference equation rose from 0.020 to 0.044 mV rms on 78 m
 The trajectories of the two runs part at the first decision after reset, as any two runs of a
 delta-sigma loop with a different step do, so they were compared by that residual.
 
+With the longer steps, the trapezoidal rule stopped the run with "timestep too small" at
+1.67 us at ss_cold (modulator, ss_cold, 2026-12-21). No node was named. Two more option sets
+were tried in full signoff runs of the same day. The default chgtol with steps of at most
+0.5 ns stopped at 4.78 us at ss_hot, and gear with the same limits stopped at 6.46 us at ff_hot
+and was no faster than trtol=1. The bench keeps the trapezoidal rule with xtrtol=7, which is the
+fastest of the four, and the ss_cold stop is on the pending list. The lasting cure is a
+modulator with fewer transistors and events per sample, so that a trtol=1 run fits the CI time.
+
 Power bench stopped after the release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -65,8 +65,8 @@ the specification added cases R1 to R4. Each fault below names the test or run t
      - medium
      - Bench limit of 60 min on the modulator bench, 3 us or less of power-down in the power bench, and
        planted faults only on the short benches.
-     - CPU time of the modulator run at tt and ss_cold, recorded in the README
-     - STATUS_DR6
+     - CPU time of the modulator run at tt and ss_cold, recorded in the README (31 min at tt, 2026-12-21)
+     - open: 31 min at tt, ss_cold stops at 1.67 us, listed
    * - DR7
      - CD2 of 0.16 pF gave an out-of-band gain above 1.5.
      - low

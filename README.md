@@ -23,32 +23,42 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads, in the
-signoff run of 2026-12-21 on a clean clone (`make check`), unless the row names another run. No
-figure comes from a model yet, and nothing is drawn yet.
+Every figure below comes from the transistor-level schematic with estimated wire loads. The OTA,
+bias and power figures come from the signoff run of 2026-12-21 on a clean clone (`make check`),
+whose whole-modulator runs were stopped early because they ran with an option set since
+dropped. The whole-modulator figures come from `make bench BENCH=modulator` runs of 2026-12-21,
+as the notes below the table say. No figure comes from a model yet, and nothing is drawn yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | @TE_TT@ | @TE_SC@ | @TE_SH@ | @TE_FF@ | @TE_ST@ |
-| tone_error_typical_db | at most 1.0 dB at tt | @TE_TT@ | | | | @TT_ST@ |
-| wake_us, power_down release to valid | at most 1.5 us | @WK_TT@ | @WK_SC@ | @WK_SH@ | @WK_FF@ | @WK_ST@ |
-| wake_tone_step_db, first 128 samples against the last | at most 1.0 dB | @WS_TT@ | @WS_SC@ | @WS_SH@ | @WS_FF@ | @WS_ST@ |
+| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | 0.012 | stops (1) | 0.124 (2) | 0.146 (2) | ss_cold listed |
+| tone_error_typical_db | at most 1.0 dB at tt | 0.012 | | | | met |
+| wake_us, power_down release to valid | at most 1.5 us | 1.12 | stops (1) | 1.12 (2) | 1.12 (2) | ss_cold listed |
+| wake_tone_step_db, first 128 samples against the last | at most 1.0 dB | 0.072 | stops (1) | 0.002 (2) | 0.038 (2) | ss_cold listed |
 | ota_gain_db at +/-0.3 V | at least 50 dB | 61.8 | 62.1 | 55.3 | 61.1 | met |
 | ota_gain_mismatch_db, 20 samples at tt | at least 50 dB | lowest 61.2 | | | | met |
 | ota_settling_ns to 0.2 % of 0.4 V | at most 20 ns | 7.7 | 10.4 | 9.3 | 5.8 | met |
 | ota_pm_differential_deg | at least 60 deg | 79.1 | 74.2 | 76.6 | 78.9 | met |
 | ota_pm_common_deg | at least 60 deg | 91.5 | 93.3 | 92.8 | 91.6 | met |
-| input_offset_mv, sigma of 30 samples at tt | reported | 1.6 | | | | stretch |
+| input_offset_mv, 30 samples at tt | reported | 1.6 (3) | | | | stretch |
 | bias_start_us, later of enable and supply ramp | at most 1.0 us | 0.052 | 0.054 | 0.078 | 0.054 | met |
-| power_down_ua at 85 C, clock running | at most 5 uA | 4.32 | | @PD_SH@ | 15.3 | missed at ff_hot |
+| power_down_ua at 85 C, clock running | at most 5 uA | 4.32 | | 1.08 | 15.3 | missed at ff_hot, listed |
 | power_mw while converting | at most 8.5 mW at tt | 2.00 | | | | met |
-| model_sndr_db, model_agreement_db, image_dbc | | | | | | model not built |
-| sequencer and flow rows | | | | | | not built |
+| model_sndr_db, model_agreement_db, image_dbc | | | | | | model not built, listed |
+| sequencer and flow rows | | | | | | not built, listed |
 
-The whole-modulator run at tt took @CPU_TT@ min of CPU and at ss_cold @CPU_SC@ min
-(`make bench BENCH=modulator`, 2026-12-21, one run a core). Everything that is missed or not
-built is listed with its reason in `signoff/pending`, which CI prints.
+1. The transient stops at 1.67 us with "timestep too small" under the bench's present options
+   (trapezoidal rule, xtrtol=7), so nothing is measured at ss_cold.
+2. From an earlier deck of the same day that ran at trtol=1 (the default that ngspice forces
+   with d_cosim), which is stable but takes 52 min of CPU a corner. ss_hot and ff_hot were not
+   run to the end with the present options.
+3. The standard deviation of the 30 printed offsets, 2026-12-21 signoff run.
 
+DR6 of the design review asks for the CPU time of the whole-modulator run. With the present
+options it is 31 min at tt, and the run at ss_cold stops after 2.9 min; at trtol=1 it is
+52 min at ss_hot and ff_hot and over 52 min at tt and ss_cold, where it ran into the 60 min
+bench limit (`make bench BENCH=modulator`, 2026-12-21, runs sharing the machine). Everything that
+is missed or not built is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -65,7 +75,7 @@ make modulator     # whole modulator at tt: tone, wake and DAC-bit figures (abou
 make check         # unit tests, then the whole sign-off; this is what CI runs
 ```
 
-One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`. `make check` runs every bench at every corner in parallel and takes about 50 minutes on 8 cores, most of it in the four whole-modulator runs.
+One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`. `make check` runs every bench at every corner in parallel and takes about 55 minutes on 8 cores, most of it in the whole-modulator and power runs.
 
 ## Repository
 
