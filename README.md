@@ -31,10 +31,10 @@ as the notes below the table say. No figure comes from a model yet, and nothing 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | 0.012 | stops (1) | 0.124 (2) | 0.146 (2) | ss_cold listed |
+| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | 0.012 | stops (1) | 0.018 | 0.014 | ss_cold listed |
 | tone_error_typical_db | at most 1.0 dB at tt | 0.012 | | | | met |
-| wake_us, power_down release to valid | at most 1.5 us | 1.12 | stops (1) | 1.12 (2) | 1.12 (2) | ss_cold listed |
-| wake_tone_step_db, first 128 samples against the last | at most 1.0 dB | 0.072 | stops (1) | 0.002 (2) | 0.038 (2) | ss_cold listed |
+| wake_us, power_down release to valid | at most 1.5 us | 1.12 | stops (1) | 1.12 | 1.12 | ss_cold listed |
+| wake_tone_step_db, first 128 samples against the last | at most 1.0 dB | 0.072 | stops (1) | 0.036 | 0.051 | ss_cold listed |
 | ota_gain_db at +/-0.3 V | at least 50 dB | 61.8 | 62.1 | 55.3 | 61.1 | met |
 | ota_gain_mismatch_db, 20 samples at tt | at least 50 dB | lowest 61.2 | | | | met |
 | ota_settling_ns to 0.2 % of 0.4 V | at most 20 ns | 7.7 | 10.4 | 9.3 | 5.8 | met |
@@ -49,9 +49,7 @@ as the notes below the table say. No figure comes from a model yet, and nothing 
 
 1. The transient stops at 1.67 us with "timestep too small" under the bench's present options
    (trapezoidal rule, xtrtol=7), so nothing is measured at ss_cold.
-2. From an earlier deck of the same day that ran at trtol=1 (the default that ngspice forces
-   with d_cosim), which is stable but takes 52 min of CPU a corner. ss_hot and ff_hot were not
-   run to the end with the present options.
+2. Not used.
 3. The standard deviation of the 30 printed offsets, 2026-12-21 signoff run.
 
 DR6 of the design review asks for the CPU time of the whole-modulator run. With the present
