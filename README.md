@@ -40,7 +40,7 @@ as the notes below the table say. No figure comes from a model yet, and nothing 
 | ota_settling_ns to 0.2 % of 0.4 V | at most 20 ns | 7.7 | 10.4 | 9.3 | 5.8 | met |
 | ota_pm_differential_deg | at least 60 deg | 79.1 | 74.2 | 76.6 | 78.9 | met |
 | ota_pm_common_deg | at least 60 deg | 91.5 | 93.3 | 92.8 | 91.6 | met |
-| input_offset_mv, 30 samples at tt | reported | 1.6 (3) | | | | stretch |
+| input_offset_mv, 30 samples at tt | reported | 1.6 (2) | | | | stretch |
 | bias_start_us, later of enable and supply ramp | at most 1.0 us | 0.052 | 0.054 | 0.078 | 0.054 | met |
 | power_down_ua at 85 C, clock running | at most 5 uA | 4.32 | | 1.08 | 15.3 | missed at ff_hot, listed |
 | power_mw while converting | at most 8.5 mW at tt | 2.00 | | | | met |
@@ -49,8 +49,7 @@ as the notes below the table say. No figure comes from a model yet, and nothing 
 
 1. The transient stops at 1.67 us with "timestep too small" under the bench's present options
    (trapezoidal rule, xtrtol=7), so nothing is measured at ss_cold.
-2. Not used.
-3. The standard deviation of the 30 printed offsets, 2026-12-21 signoff run.
+2. The standard deviation of the 30 printed offsets, 2026-12-21 signoff run.
 
 DR6 of the design review asks for the CPU time of the whole-modulator run. With the present
 options it is 31 min at tt, and the run at ss_cold stops after 2.9 min; at trtol=1 it is
