@@ -44,7 +44,7 @@ Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 
 * The modulator bench's loose charge tolerance let a 140 ps step cross the first clock edge of
 * the standard-cell flops here, and the next step then never converged. The 10 Gohm shunts
-* that the modulator bench needs in power-down add at most 0.2 uA here.
+* that the modulator bench needs in power-down add at most 0.13 nA a node here.
 .options method=gear reltol=1e-3 rshunt=1e10
 .csparam supply={vdd}
 .control

@@ -1,10 +1,8 @@
 import unittest
 
-import numpy as np
-
 import helpers  # noqa: F401
 import ideal_loop
-from spectrum import to_db
+from spectrum import dft_amplitude, to_db
 
 # A tone 21 bins above fs/4 in 16384 samples, so its image at fs/2 - fin is 21 bins below,
 # both inside the 200 kHz channel and clear of the Hann main lobe.
@@ -15,9 +13,8 @@ IMAGE_BIN = COUNT // 2 - TONE_BIN
 
 def image_dbc(**mismatch):
     bits = ideal_loop.run(ideal_loop.tone(COUNT, TONE_BIN / COUNT, 0.5), **mismatch)
-    spectrum = np.abs(np.fft.rfft(bits * np.hanning(COUNT)))
-    tone = np.sqrt(np.sum(spectrum[TONE_BIN - 1:TONE_BIN + 2] ** 2))
-    image = np.sqrt(np.sum(spectrum[IMAGE_BIN - 1:IMAGE_BIN + 2] ** 2))
+    tone = dft_amplitude(bits, TONE_BIN / COUNT, "hann")
+    image = dft_amplitude(bits, IMAGE_BIN / COUNT, "hann")
     return to_db(image / tone)
 
 
