@@ -1,5 +1,6 @@
 Porlune comparator and DAC on the phase generator, with an input sequence from R2's outputs
 
+.include benches/transient_options.sp
 .param fclock=21.4e6 tclock={1/fclock}
 
 * SUPPLIES
@@ -173,8 +174,8 @@ echo "resolve_ns = $&resolve_ns"
 
 * DAC LATCHES AGAINST THE COMPARATOR
 * After a rising CLOCK edge set A charges and holds bit_a, after a falling edge set B and bit_b.
-* Each must hold the decision made on the E fall just after that edge. The decision itself is also
-* checked against the input sign where the input is 3 mV or more. linearize keeps the 1 ns step of
+* Each must hold the decision made on the E fall just after that edge. Every decision, the eight
+* at +/-1 mV included, is also checked against the input's sign. linearize keeps the 1 ns step of
 * the transient, so each level is read at least a nanosecond clear of its edge.
 linearize v(inp) v(inn) v(bit) v(xdac.bit_a) v(xdac.bit_b)
 let half = supply/2
@@ -198,7 +199,7 @@ while edge < 49
   if latch <> decision
     let dac_bit_errors = dac_bit_errors + 1
   end
-  if abs(input) > 3m & (input > 0) <> decision
+  if abs(input) > 0.9m & (input > 0) <> decision
     let decision_errors = decision_errors + 1
   end
   let edge = edge + 1

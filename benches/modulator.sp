@@ -44,11 +44,9 @@ Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 
 * The run is the longest of the project, so its tolerances are looser than the other benches'.
 * ngspice cuts trtol to 1 for the sequencer's d_cosim devices, which halves every step, and
-* xtrtol restores the default. The first resonator still follows its difference equation
-* within 0.05 mV rms on 78 mV.
-* In power-down every switch is open, and at ss_cold the floating capacitor nodes leave the
-* operating point singular. 10 Gohm from each node to ground lets it solve.
-.options method=trap reltol=2e-3 chgtol=1e-13 rshunt=1e10 interp
+* xtrtol restores the default.
+.include benches/transient_options.sp
+.options interp
 .control
 set xtrtol=7
 save v(clock) v(power_down) v(valid) v(dout) v(xmod.odd) v(xmod.bit) v(xmod.xdac.bit_a) v(xmod.xdac.bit_b)

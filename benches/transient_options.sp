@@ -1,0 +1,6 @@
+* Numerics of the whole-modulator transient. The comparator bench runs with the same, so that they
+* are shown to decide +/-1 mV. Looser ones (chgtol=1e-13 at tt, reltol=2e-3 at ff_hot) let the
+* StrongARM's regeneration fall into a few long steps, and 1 mV decisions came out wrong.
+* In power-down every switch is open, and at ss_cold the floating capacitor nodes leave the
+* operating point singular. 10 Gohm from each node to ground lets it solve.
+.options method=trap reltol=1e-3 rshunt=1e10
