@@ -292,3 +292,22 @@ so the 900 um of PMOS mirrors on that gate sit at about 0.15 V of source-gate vo
 brought ff_hot to 11.1 uA (scratch, first attempt, not kept). The next attempt is a real enable
 into the OTA that holds vbp at vdd and the sinks' gates at ground. The row is on the pending
 list.
+
+Decisions at 1 mV depended on the numerics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the whole-modulator options (trapezoidal, reltol=2e-3, chgtol=1e-13) the comparator bench
+decided 7 of its 32 decisions against the input's sign at tt, and with the default charge
+tolerance but reltol=2e-3 it still decided one 1 mV input wrongly at ff_hot (scratch runs cmp_h
+and cmp_g, 2026-12-21). At reltol=2e-3 a node may carry 2 mV of error, twice the input, while the
+StrongARM integrates, and the regeneration then fell into a few long steps. The trapezoidal rule
+with reltol=1e-3 and the default charge tolerance decides all 32 at the four corners (scratch
+cmp_i, 2026-12-21: resolve_ns of 0.91, 1.82, 1.65 and 0.61 at tt, ss_cold, ss_hot and ff_hot, 42
+to 58 s of CPU), and gear at the same reltol took 1.5 times as long. The options are now one file,
+``benches/transient_options.sp``, that the modulator and comparator benches both include, and
+the comparator bench's decision check covers the eight 1 mV decisions, which it used to skip.
+
+The first runs of these options read resolve_ns = 1e9 at ff_hot even where every decision was
+right, because ``.options interp`` saved the waveforms on the 1 ns output grid and the strobe and
+the bit crossing fell in one interval. interp now stays in the modulator bench, whose figures are
+read well clear of every edge.
