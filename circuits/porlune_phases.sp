@@ -1,4 +1,4 @@
-.subckt porlune_phases vdd vss clock power_down enable clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
+.subckt porlune_phases vdd vss clock power_down enable clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
 
 * POWER DOWN
 XMawake_p awake power_down vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -6,21 +6,20 @@ XMawake_n awake power_down vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p
 
 * CLOCK RECEIVER
 * The replica holds coupled at the trip point of the receiving inverter, so that inverter
-* switches where CLOCK crosses its own mean. The second inverter equals the first, so their
-* rise and fall delays cancel in pairs.
+* switches where CLOCK crosses its own mean.
 XCcouple coupled clock cap_cmim w=11.55u l=11.55u
 XRcouple coupled trip vss rppd w=0.5u l=400u  $ time constant of about a clock period
 XMreplica_p replica replica vdd vdd sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ area for matching against the receiver
 XMreplica_n replica replica replica_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMreplica_foot replica_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* In power-down the resistor end is parked and the replica cut off, so CLOCK cannot pump the
-* replica's junctions through the coupling capacitor.
 XMtrip_switch replica awake trip vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long for a low threshold, carries no current
-XMtrip_park trip power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMreceive_p receive_n coupled vdd vdd sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMreceive_n receive_n coupled receive_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMreceive_foot receive_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMreceive_park receive_n awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* In power-down coupled is tied to CLOCK, so the coupling capacitor carries no swing and coupled
+* stays inside the rails. trip follows through the resistor and needs no park.
+XMclamp coupled power_down clock vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long for low leakage into coupled
 XMreceived_p received receive_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMreceived_n received receive_n vss vss sg13_lv_nmos w=1.53u l=0.13u as=0.5202p ad=0.5202p ps=3.74u pd=3.74u
 
@@ -76,34 +75,118 @@ XMtick_b_nc tick_b_stack2 run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36
 * enable changes just after rising edges, so it is taken in the low half. run then changes only
 * inside an edge pulse: it rises in a rising-edge pulse, so the first phase is a whole P1, and
 * falls in whichever pulse comes first.
-XMstop_pa stop_stack_p enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMstop_pb stop late_high stop_stack_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMstop_na stop late_low stop_stack_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMstop_nb stop_stack_n enable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrun_pa run_stack_p stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrun_pb run rise_n run_stack_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrun_na run tick run_stack_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrun_park run power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstop_pass_n stop_hold late_low enable vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMstop_pass_p stop_hold late_high enable vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMstop_x_p stop stop_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMstop_x_n stop stop_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstop_keep_p stop_hold stop vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstop_keep_n stop_hold stop vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+XMrun_pa run_stack_p stop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets run inside one edge pulse
+XMrun_pb run_hold rise_n run_stack_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrun_na run_hold tick run_stack_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_park run_hold power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrun_keep_p run_hold run_n vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak
+XMrun_keep_n run_hold run_n vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrun_n_p run_n run_hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_n_n run_n run_hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrun_p run run_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrun_n run run_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HALF-RATE COUNT
 * count_b is taken during odd phases and count_a during even ones, so each is steady while the
-* lines that it selects are high. count_a starts at zero, which makes the first phase P1.
-XMcount_b_pa count_b_stack_p count_a vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_b_pb count_b oddb count_b_stack_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_b_na count_b odd count_b_stack_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_b_nb count_b_stack_n count_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_b_inv_p count_b_n count_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_b_inv_n count_b_n count_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_a_pa count_a_stack_p count_b_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_a_pb count_a evenb count_a_stack_p vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_a_na count_a even count_a_stack_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_a_nb count_a_stack_n count_b_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_a_inv_p count_a_n count_a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_a_inv_n count_a_n count_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_park count_b power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_clear_a count_a stop count_clear_stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_clear_b count_clear_stack evenb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* lines that it selects are high. count_a is cleared while stopped, which makes the first phase P1.
+* Every latch here passes its data through a transmission gate and holds it with a weak inverter,
+* so it has no stack node to float.
+XMcount_b_pass_n count_b_hold odd count_a_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcount_b_pass_p count_b_hold oddb count_a_n vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_b_x_p count_b_x count_b_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcount_b_x_n count_b_x count_b_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_b_keep_p count_b_hold count_b_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_b_keep_n count_b_hold count_b_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_b_p count_b count_b_x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_b_n count_b count_b_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_b_n_p count_b_n count_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_b_n_n count_b_n count_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XMcount_a_pass_n count_a_hold even count_b vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcount_a_pass_p count_a_hold evenb count_b vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_a_x_p count_a_x count_a_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcount_a_x_n count_a_x count_a_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_a_keep_p count_a_hold count_a_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_a_keep_n count_a_hold count_a_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_a_p count_a count_a_x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_a_n count_a count_a_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_a_n_p count_a_n count_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_a_n_n count_a_n count_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_clear count_a_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* SLOT COUNTER
+* A ring of six latches carries one slot from rank to rank. The even enables are taken during odd
+* phases and the odd enables during even ones, each from the previous slot of the other rank.
+XMslot0_even_pass_n slot0_even_hold odd slot2_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot0_even_pass_p slot0_even_hold oddb slot2_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot0_even_x_p slot0_even_x slot0_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot0_even_x_n slot0_even_x slot0_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_even_keep_p slot0_even_hold slot0_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_even_keep_n slot0_even_hold slot0_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_even_out_p slot0_even slot0_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ a whole phase to settle
+XMslot0_even_out_n slot0_even slot0_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMslot1_even_pass_n slot1_even_hold odd slot0_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot1_even_pass_p slot1_even_hold oddb slot0_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot1_even_x_p slot1_even_x slot1_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot1_even_x_n slot1_even_x slot1_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_even_keep_p slot1_even_hold slot1_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_even_keep_n slot1_even_hold slot1_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_even_out_p slot1_even slot1_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot1_even_out_n slot1_even slot1_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMslot2_even_pass_n slot2_even_hold odd slot1_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot2_even_pass_p slot2_even_hold oddb slot1_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot2_even_x_p slot2_even_x slot2_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot2_even_x_n slot2_even_x slot2_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_even_keep_p slot2_even_hold slot2_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_even_keep_n slot2_even_hold slot2_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_even_out_p slot2_even slot2_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot2_even_out_n slot2_even slot2_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMslot0_odd_pass_n slot0_odd_hold even slot2_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot0_odd_pass_p slot0_odd_hold evenb slot2_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot0_odd_x_p slot0_odd_x slot0_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot0_odd_x_n slot0_odd_x slot0_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_odd_keep_p slot0_odd_hold slot0_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_odd_keep_n slot0_odd_hold slot0_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_odd_out_p slot0_odd slot0_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot0_odd_out_n slot0_odd slot0_odd_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMslot1_odd_pass_n slot1_odd_hold even slot0_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot1_odd_pass_p slot1_odd_hold evenb slot0_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot1_odd_x_p slot1_odd_x slot1_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot1_odd_x_n slot1_odd_x slot1_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_odd_keep_p slot1_odd_hold slot1_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_odd_keep_n slot1_odd_hold slot1_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_odd_out_p slot1_odd slot1_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot1_odd_out_n slot1_odd slot1_odd_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+XMslot2_odd_pass_n slot2_odd_hold even slot1_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMslot2_odd_pass_p slot2_odd_hold evenb slot1_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot2_odd_x_p slot2_odd_x slot2_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot2_odd_x_n slot2_odd_x slot2_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_odd_keep_p slot2_odd_hold slot2_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_odd_keep_n slot2_odd_hold slot2_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_odd_out_p slot2_odd slot2_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMslot2_odd_out_n slot2_odd slot2_odd_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* SLOT CLEAR
+* While stopped, run clears the ring to slot0_odd and slot1_even.
+XMclear_slot0_even slot0_even_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclear_slot2_even slot2_even_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclear_slot1_odd slot1_odd_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclear_slot2_odd slot2_odd_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMclear_slot1_even slot1_even_hold run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMclear_slot0_odd slot0_odd_hold run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * LINE DRIVERS
 * The true lines pull up through a header and the complements pull down through a footer, so in
@@ -114,70 +197,96 @@ XMheader drive_high power_down vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p
 XMfooter drive_low awake vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 XMdecouple_high vss drive_high vss vss sg13_lv_nmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ supplies the edge, the header the average
 XMdecouple_low vdd drive_low vdd vdd sg13_lv_pmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XModd_pa odd_stack late_low drive_high vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XModd_pb odd tick odd_stack vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* HALF RAILS
+* Each stack node of a line driver is driven in every state, from its rail or by a pull-down on
+* the input that cuts it off, so no edge can kick it past the supply.
+XMrail_odd_p rail_odd late_low drive_high vdd sg13_lv_pmos w=32u l=0.13u ng=6 as=7.68p ad=6.08p ps=45.55u pd=34.28u  $ odd and one E line at once
+XMrail_odd_n rail_odd late_low vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ empties the rail inside the edge pulse
+XMrail_even_p rail_even late_high drive_high vdd sg13_lv_pmos w=32u l=0.13u ng=6 as=7.68p ad=6.08p ps=45.55u pd=34.28u
+XMrail_even_n rail_even late_high vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ODD AND EVEN
+XModd_p odd tick rail_odd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XModd_na odd tick vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XModd_nb odd late_low vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XModdb_p oddb odd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=3 as=3.84p ad=3.84p ps=22.7733u pd=22.7733u
+XModdb_p oddb odd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=3 as=3.84p ad=3.84p ps=22.77u pd=22.77u
 XModdb_n oddb odd drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMeven_pa even_stack late_high drive_high vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMeven_pb even tick even_stack vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMeven_p even tick rail_even vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMeven_na even tick vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMeven_nb even late_high vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMevenb_p evenb even vdd vdd sg13_lv_pmos w=16u l=0.13u ng=3 as=3.84p ad=3.84p ps=22.7733u pd=22.7733u
+XMevenb_p evenb even vdd vdd sg13_lv_pmos w=16u l=0.13u ng=3 as=3.84p ad=3.84p ps=22.77u pd=22.77u
 XMevenb_n evenb even drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMe1_pa e1_stack1 late_low drive_high vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe1_pb e1_stack2 count_a e1_stack1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe1_pc e1 tick e1_stack2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* E LINES
+XMe1_pa e1_stack count_a rail_odd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe1_pb e1 tick e1_stack vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe1_stack_na e1_stack count_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe1_stack_nb e1_stack late_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMe1_na e1 tick vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMe1_nb e1 late_low vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe1_nc e1 count_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe1b_p e1b e1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe1b_n e1b e1 drive_low vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMe2_pa e2_stack1 late_high drive_high vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe2_pb e2_stack2 count_b_n e2_stack1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe2_pc e2 tick e2_stack2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+XMe2_pa e2_stack count_b_n rail_even vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe2_pb e2 tick e2_stack vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe2_stack_na e2_stack count_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe2_stack_nb e2_stack late_high vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMe2_na e2 tick vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMe2_nb e2 late_high vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe2_nc e2 count_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe2b_p e2b e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe2b_n e2b e2 drive_low vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMe3_pa e3_stack1 late_low drive_high vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe3_pb e3_stack2 count_a_n e3_stack1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe3_pc e3 tick e3_stack2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+XMe3_pa e3_stack count_a_n rail_odd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe3_pb e3 tick e3_stack vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe3_stack_na e3_stack count_a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe3_stack_nb e3_stack late_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMe3_na e3 tick vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMe3_nb e3 late_low vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe3_nc e3 count_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe3b_p e3b e3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe3b_n e3b e3 drive_low vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMe4_pa e4_stack1 late_high drive_high vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe4_pb e4_stack2 count_b e4_stack1 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMe4_pc e4 tick e4_stack2 vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+XMe4_pa e4_stack count_b rail_even vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe4_pb e4 tick e4_stack vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMe4_stack_na e4_stack count_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMe4_stack_nb e4_stack late_high vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMe4_na e4 tick vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMe4_nb e4 late_high vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe4_nc e4 count_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMe4b_p e4b e4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMe4b_n e4b e4 drive_low vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMp1_pa p1_stack count_a drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
-XMp1_pb p1 oddb p1_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
+
+* P LINES
+XMp1_pa p1_stack count_a drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp1_pb p1 oddb p1_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp1_stack_n p1_stack count_a vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the stack node against the gate edge
 XMp1_na p1 oddb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp1_nb p1 count_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp1b_p p1b p1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMp1b_n p1b p1 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMp2_pa p2_stack count_b_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
-XMp2_pb p2 evenb p2_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
+
+XMp2_pa p2_stack count_b_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp2_pb p2 evenb p2_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp2_stack_n p2_stack count_b_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMp2_na p2 evenb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp2_nb p2 count_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp2b_p p2b p2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMp2b_n p2b p2 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMp3_pa p3_stack count_a_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
-XMp3_pb p3 oddb p3_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
+
+XMp3_pa p3_stack count_a_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp3_pb p3 oddb p3_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp3_stack_n p3_stack count_a_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMp3_na p3 oddb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp3_nb p3 count_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp3b_p p3b p3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMp3b_n p3b p3 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMp4_pa p4_stack count_b drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
-XMp4_pb p4 evenb p4_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.6114p ad=7.6114p ps=44.1029u pd=44.1029u
+
+XMp4_pa p4_stack count_b drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp4_pb p4 evenb p4_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
+XMp4_stack_n p4_stack count_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMp4_na p4 evenb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp4_nb p4 count_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp4b_p p4b p4 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -196,6 +305,10 @@ Cwire_fall_n fall_n vss 3f  $ estimate until drawn
 Cwire_tick tick vss 20f  $ estimate until drawn
 Cwire_count_a count_a vss 5f  $ estimate until drawn
 Cwire_count_b count_b vss 5f  $ estimate until drawn
+Cwire_run run vss 5f  $ estimate until drawn
+Cwire_run_n run_n vss 5f  $ estimate until drawn
 Cwire_drive_high drive_high vss 20f  $ estimate until drawn
 Cwire_drive_low drive_low vss 20f  $ estimate until drawn
+Cwire_rail_odd rail_odd vss 10f  $ estimate until drawn
+Cwire_rail_even rail_even vss 10f  $ estimate until drawn
 .ends
