@@ -1,4 +1,8 @@
-"""Third-order product of the first resonator's input sampling, from what benches/sampling.sp writes."""
+"""Input sampling of the first resonator, from what benches/sampling.sp writes.
+
+Prints the third-order product of a -6 dBFS tone, the largest Ron x CS1 over the full-scale
+sweep, and the largest voltages across the bootstrap devices.
+"""
 import os
 import sys
 
@@ -8,40 +12,128 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import MeasurementError, bin_level_dbc, dft_amplitude  # noqa: E402
 from waveform import crossings, read_wrdata  # noqa: E402
 
+PHASE = 23.3645e-9
+TONE_PHASES = 74           # then the sweep
+SWEEP_PHASES = 12
+SWEEP_PERIOD = 4 * PHASE
+SWEEP_SLOPE = 4 * 0.5 / SWEEP_PERIOD
 RECORD = 64
 TONE_BIN = 17
 PRODUCT_BIN = RECORD // 4 - 3 * (TONE_BIN - RECORD // 4)
 INPUT_PEAK_V = 0.5
 HOLD_DELAY = 3e-9          # after the early phase falls, both plates float
-# Each early phase ends the track of one capacitor pair: E1 set B a, E2 set A a, E3 set B b, E4 set A b
-COLUMNS = ["e1", "e2", "e3", "e4", "held_ba", "held_aa", "held_bb", "held_ab"]
+TRACK_SETTLE = 4e-9        # the step from VCM to the input at the start of a track
+TRACK_END = 0.5e-9         # before the E fall, where the top plate lets go
+SLOTS = 3
+SIDES = ("p", "n")
+BOOT_NODES = ("gate", "high", "low", "pgate", "upper", "mid")
+COLUMNS = ["e1", "e2", "e3", "e4", "inp", "inn"]
+for _slot in range(SLOTS):
+    COLUMNS += [f"sample{_slot}", f"sample{_slot}_b"]
+    for _side in SIDES:
+        COLUMNS += [f"slot{_slot}{_side}_top", f"slot{_slot}{_side}_bottom"]
+        COLUMNS += [f"boot{_slot}{_side}_{_node}" for _node in BOOT_NODES]
 
 
-def held_samples(waves, vdd):
-    """Differential voltages held on the input capacitors, one a sample, in time order."""
-    instants, values = [], []
-    for phase in range(4):
-        falls = crossings(waves["time"], waves[COLUMNS[phase]], vdd / 2, -1) + HOLD_DELAY
-        falls = falls[falls < waves["time"][-1]]
-        instants.append(falls)
-        values.append(np.interp(falls, waves["time"], waves[COLUMNS[4 + phase]]))
-    instants = np.concatenate(instants)
-    order = np.argsort(instants)
-    spacing = np.diff(instants[order])
-    if spacing.size and (spacing.max() > 1.5 * np.median(spacing) or spacing.min() < 0.5 * np.median(spacing)):
-        raise MeasurementError("the early phases do not fall once a sample in turn")
-    return np.concatenate(values)[order]
+def bootstrap_devices(slot, side):
+    """Terminals (drain, gate, source, bulk) of each device of one bootstrapped switch."""
+    pin = "inp" if side == "p" else "inn"
+    boot = f"boot{slot}{side}_"
+    sample, sample_b = f"sample{slot}", f"sample{slot}_b"
+    return {
+        "S": (f"slot{slot}{side}_bottom", boot + "gate", pin, "vss"),
+        "F": (boot + "low", boot + "gate", pin, "vss"),
+        "H": (boot + "gate", boot + "pgate", boot + "high", boot + "high"),
+        "C": (boot + "high", boot + "gate", "vdd", boot + "high"),
+        "L": (boot + "low", sample_b, "vss", "vss"),
+        "U": (boot + "pgate", sample, "vdd", "vdd"),
+        "K": (boot + "pgate", sample, boot + "low", "vss"),
+        "J": (boot + "pgate", boot + "gate", boot + "low", "vss"),
+        "P": (boot + "gate", boot + "high", boot + "upper", "vss"),
+        "Q": (boot + "upper", "vdd", boot + "mid", "vss"),
+        "D": (boot + "mid", sample_b, "vss", "vss"),
+    }
 
 
-def figures(waves, vdd):
-    samples = held_samples(waves, vdd)
-    if samples.size < RECORD:
-        raise MeasurementError(f"only {samples.size} held samples, {RECORD} needed")
+def early_falls(waves, vdd):
+    falls = np.sort(np.concatenate([crossings(waves["time"], waves[name], vdd / 2, -1) for name in COLUMNS[:4]]))
+    spacing = np.diff(falls)
+    if falls.size < RECORD or spacing.max() > 1.1 * np.median(spacing) or spacing.min() < 0.9 * np.median(spacing):
+        raise MeasurementError("the early phases do not fall once a phase in turn")
+    return falls
+
+
+def held(waves, slot, instants):
+    """Differential voltage held across one slot's CS1."""
+    values = 0
+    for side, sign in (("p", 1), ("n", -1)):
+        across = waves[f"slot{slot}{side}_bottom"] - waves[f"slot{slot}{side}_top"]
+        values = values + sign * np.interp(instants, waves["time"], across)
+    return values
+
+
+def third_order(waves, falls):
+    """Product against the tone, from the last 64 samples of the tone part, slot n mod 3 for phase n."""
+    samples = np.array([held(waves, phase % SLOTS, falls[phase] + HOLD_DELAY) for phase in range(TONE_PHASES)])
     record = samples[-RECORD:]
     tone = dft_amplitude(record, TONE_BIN / RECORD)
     if abs(tone / INPUT_PEAK_V - 1) > 0.1:
         raise MeasurementError(f"held tone of {tone:.4g} V is not the {INPUT_PEAK_V} V input")
-    return {"third_order_dbc": bin_level_dbc(record, PRODUCT_BIN, TONE_BIN)}
+    return bin_level_dbc(record, PRODUCT_BIN, TONE_BIN)
+
+
+def ron_times_cs1(waves, falls):
+    """Largest lag across an input switch over its own slope, in the sweep, in seconds.
+
+    The lag carries the bottom plate's parasitic besides CS1, so it reads slightly high.
+    """
+    time = waves["time"]
+    worst, count = 0.0, 0
+    for phase in range(TONE_PHASES, TONE_PHASES + SWEEP_PHASES):
+        slot = phase % SLOTS
+        start = falls[phase - 1] + TRACK_SETTLE
+        stop = falls[phase] - TRACK_END
+        window = (time > start) & (time < stop)
+        for side, pin in (("p", "inp"), ("n", "inn")):
+            slope = np.gradient(waves[pin], time)[window]
+            steady = np.abs(np.abs(slope) / SWEEP_SLOPE - 1) < 0.1
+            lag = (waves[pin] - waves[f"slot{slot}{side}_bottom"])[window][steady]
+            if lag.size:
+                worst = max(worst, float(np.max(lag / slope[steady])))
+                count += lag.size
+    if count < 100:
+        raise MeasurementError(f"only {count} points of steady slope in the sweep")
+    return worst
+
+
+def bootstrap_stress(waves, vdd):
+    """Largest gate, drain and source voltage differences, and largest to bulk, over every device."""
+    levels = dict(waves)
+    levels["vdd"] = np.full_like(waves["time"], vdd)
+    levels["vss"] = np.zeros_like(waves["time"])
+    channel, bulk = 0.0, 0.0
+    for slot in range(SLOTS):
+        for side in SIDES:
+            for drain, gate, source, body in bootstrap_devices(slot, side).values():
+                d, g, s, b = (levels[name] for name in (drain, gate, source, body))
+                channel = max(channel, *(float(np.max(np.abs(x - y))) for x, y in ((g, s), (g, d), (d, s))))
+                bulk = max(bulk, *(float(np.max(np.abs(x - b))) for x in (g, d, s)))
+            cap = levels[f"boot{slot}{side}_high"] - levels[f"boot{slot}{side}_low"]
+            channel = max(channel, float(np.max(np.abs(cap))))
+    return channel, bulk
+
+
+def figures(waves, vdd):
+    falls = early_falls(waves, vdd)
+    if falls.size < TONE_PHASES + SWEEP_PHASES:
+        raise MeasurementError(f"{falls.size} phases, {TONE_PHASES + SWEEP_PHASES} needed")
+    channel, bulk = bootstrap_stress(waves, vdd)
+    return {
+        "third_order_dbc": third_order(waves, falls),
+        "ron_cs1_ps": 1e12 * ron_times_cs1(waves, falls),
+        "bootstrap_max_v": channel,
+        "bootstrap_bulk_max_v": bulk,
+    }
 
 
 def main():

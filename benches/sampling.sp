@@ -1,18 +1,21 @@
-* sampling: third-order product of the first resonator's input sampling
+* sampling: third-order product, on-resistance and bootstrap stress of the first resonator's input
 
 * TIMING
-* A held sample depends only on the input during its own track phase, because every input
-* capacitor is reset to VCM and VCMI before it tracks. Its distortion is therefore set by the
-* tone's amplitude and frequency, not by where the tone sits against fs/4. A coherent record
-* at fs/4 + 20 kHz needs 2140 samples (50 us), so the tone is put at fs/4 + fs/64, 6 % above
-* 10.72 MHz, where 64 samples are coherent: the tone falls on bin 17 and the aliased third
+* A held sample depends only on the input during its own track phase, because every slot's
+* bottom plate is at VCM and its top plate at VCMI before it tracks. Its distortion is therefore
+* set by the tone's amplitude and frequency, not by where the tone sits against fs/4. A coherent
+* record at fs/4 + 20 kHz needs 2140 samples (50 us), so the tone is put at fs/4 + fs/64, 6 %
+* above 10.72 MHz, where 64 samples are coherent: the tone falls on bin 17 and the aliased third
 * harmonic on bin 13, which is fs/4 - 3 x (fs/64) as fs/4 - 60 kHz is for fs/4 + 20 kHz.
+* After 74 samples of the tone, a full-scale triangle of four phases a period sweeps each side
+* from 0.1 to 1.1 V at a fixed slope, so every slot tracks every part of the swing within twelve
+* phases. Its lag across the switch gives Ron x CS1, and its extremes load the bootstraps most.
 .param th=23.3645n period={4*th} edge=0.2n early=0.3n
-.param tone={17/(64*th)}
+.param tone={17/(64*th)} tsweep={74*th} sweep={4*th}
 
 * SUPPLY, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
-ibias1 vdd ibias1 20u
+xbias vdd 0 vdd ibias1 ibias2 porlune_bias
 vcm_source vcm_pin 0 0.6
 rcm vcm_pin vcm_l 10
 lcm vcm_l vcm 1n
@@ -21,6 +24,14 @@ vcmi_source vcmi_pin 0 0.3
 rcmi vcmi_pin vcmi_l 10
 lcmi vcmi_l vcmi 1n
 xcvcmi vcmi 0 cap_cmim w=40u l=40u m=4
+vrefp_source vrefp_pin 0 0.85
+rrefp vrefp_pin vrefp_l 10
+lrefp vrefp_l vrefp 1n
+xcvrefp vrefp 0 cap_cmim w=40u l=40u m=4
+vrefn_source vrefn_pin 0 0.35
+rrefn vrefn_pin vrefn_l 10
+lrefn vrefn_l vrefn 1n
+xcvrefn vrefn 0 cap_cmim w=40u l=40u m=4
 
 * PHASES
 vp1 p1 0 pulse(0 {vdd} {0*th+0.2n} {edge} {edge} {th-0.8n} {period})
@@ -44,41 +55,64 @@ eeven even 0 vol='v(p2) + v(p4)'
 eoddb oddb 0 vol='{vdd} - v(odd)'
 eevenb evenb 0 vol='{vdd} - v(even)'
 
-* INPUT AND DAC
-* -6 dBFS, 0.5 V differential peak, through 50 ohm a side. Reset stays high, so the loop holds
-* still while every input capacitor samples, holds and transfers in its turn.
-vinp inp_source 0 sin(0.6 0.25 {tone})
-vinn inn_source 0 sin(0.6 -0.25 {tone})
+* SLOT ENABLES
+* Slot n mod 3 samples in phase n. Each enable spans its phase and changes in the middle of the
+* phases of the other parity on either side. Slot 0 odd and slot 1 even start high, as the
+* cleared counter leaves them.
+vslot0_odd slot0_odd 0 pulse({vdd} 0 {1.5*th} {edge} {edge} {4*th-edge} {6*th})
+vslot1_even slot1_even 0 pulse({vdd} 0 {2.5*th} {edge} {edge} {4*th-edge} {6*th})
+vslot2_odd slot2_odd 0 pulse(0 {vdd} {1.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot0_even slot0_even 0 pulse(0 {vdd} {2.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot1_odd slot1_odd 0 pulse(0 {vdd} {3.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot2_even slot2_even 0 pulse(0 {vdd} {4.5*th} {edge} {edge} {2*th-edge} {6*th})
+
+* INPUT, BIT AND RESET
+* -6 dBFS, 0.5 V differential peak, then the full-scale triangle, each side through 50 ohm.
+* Reset stays high, so the loop holds still while every slot samples, holds and transfers in
+* its turn. The bit alternates.
+binp inp_source 0 v='time < {tsweep} ? 0.6 + 0.25 * sin(2 * pi * {tone} * time)
++ : 0.6 + 0.5 * (2 / pi) * asin(sin(2 * pi * (time - {tsweep}) / {sweep}))'
+binn inn_source 0 v='1.2 - v(inp_source)'
 rinp inp_source inp 50
 rinn inn_source inn 50
-vdac dac_source 0 0.6
-rdacap dac_source dacap 100
-rdacan dac_source dacan 100
-rdacbp dac_source dacbp 100
-rdacbn dac_source dacbn 100
+vbit bit 0 pulse(0 {vdd} {th+1n} {edge} {edge} {th-edge} {2*th})
+vbitb bitb 0 pulse({vdd} 0 {th+1n} {edge} {edge} {th-edge} {2*th})
 vreset reset 0 {vdd}
 
-* FIRST RESONATOR AND ITS LOAD
-xr1 vdd 0 inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 reset
-+ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_resonator1
+* FIRST RESONATOR, ITS DAC AND ITS LOAD
+xdac vdd 0 bit bitb vrefp vrefn vcm p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b
++ odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ dac0p dac0n dac1p dac1n dac2p dac2n dacap dacan dacbp dacbn porlune_dac
+xr1 vdd 0 inp inn r1p r1n dac0p dac0n dac1p dac1n dac2p dac2n vcm vcmi ibias1 reset vdd
++ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd porlune_resonator1
 cload_p r1p 0 300f    $ second resonator's input capacitor and switches
 cload_n r1n 0 300f
+cset_ap dacap 0 150f    $ second resonator's DAC capacitors
+cset_an dacan 0 150f
+cset_bp dacbp 0 150f
+cset_bn dacbn 0 150f
 
 .options rshunt=1e10
 
 .control
 set num_threads=1
-save v(e1) v(e2) v(e3) v(e4)
-+ v(xr1.cs_aap_bottom) v(xr1.cs_aap_top) v(xr1.cs_aan_bottom) v(xr1.cs_aan_top)
-+ v(xr1.cs_abp_bottom) v(xr1.cs_abp_top) v(xr1.cs_abn_bottom) v(xr1.cs_abn_top)
-+ v(xr1.cs_bap_bottom) v(xr1.cs_bap_top) v(xr1.cs_ban_bottom) v(xr1.cs_ban_top)
-+ v(xr1.cs_bbp_bottom) v(xr1.cs_bbp_top) v(xr1.cs_bbn_bottom) v(xr1.cs_bbn_top)
-tran 0.5n 1729n
-let held_aa = v(xr1.cs_aap_bottom) - v(xr1.cs_aap_top) - v(xr1.cs_aan_bottom) + v(xr1.cs_aan_top)
-let held_ab = v(xr1.cs_abp_bottom) - v(xr1.cs_abp_top) - v(xr1.cs_abn_bottom) + v(xr1.cs_abn_top)
-let held_ba = v(xr1.cs_bap_bottom) - v(xr1.cs_bap_top) - v(xr1.cs_ban_bottom) + v(xr1.cs_ban_top)
-let held_bb = v(xr1.cs_bbp_bottom) - v(xr1.cs_bbp_top) - v(xr1.cs_bbn_bottom) + v(xr1.cs_bbn_top)
-wrdata sampling.dat v(e1) v(e2) v(e3) v(e4) held_ba held_aa held_bb held_ab
+save v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(xr1.sample0) v(xr1.sample0_b) v(xr1.slot0p_top)
++ v(xr1.slot0p_bottom) v(xr1.boot0p_gate) v(xr1.boot0p_high) v(xr1.boot0p_low)
++ v(xr1.boot0p_pgate) v(xr1.boot0p_upper) v(xr1.boot0p_mid) v(xr1.slot0n_top)
++ v(xr1.slot0n_bottom) v(xr1.boot0n_gate) v(xr1.boot0n_high) v(xr1.boot0n_low)
++ v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.sample1) v(xr1.sample1_b)
++ v(xr1.slot1p_top) v(xr1.slot1p_bottom) v(xr1.boot1p_gate) v(xr1.boot1p_high) v(xr1.boot1p_low)
++ v(xr1.boot1p_pgate) v(xr1.boot1p_upper) v(xr1.boot1p_mid) v(xr1.slot1n_top)
++ v(xr1.slot1n_bottom) v(xr1.boot1n_gate) v(xr1.boot1n_high) v(xr1.boot1n_low)
++ v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.sample2) v(xr1.sample2_b)
++ v(xr1.slot2p_top) v(xr1.slot2p_bottom) v(xr1.boot2p_gate) v(xr1.boot2p_high) v(xr1.boot2p_low)
++ v(xr1.boot2p_pgate) v(xr1.boot2p_upper) v(xr1.boot2p_mid) v(xr1.slot2n_top)
++ v(xr1.slot2n_bottom) v(xr1.boot2n_gate) v(xr1.boot2n_high) v(xr1.boot2n_low)
++ v(xr1.boot2n_pgate) v(xr1.boot2n_upper) v(xr1.boot2n_mid)
+tran 0.5n 2009.3n
+wrdata sampling.dat v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(xr1.sample0) v(xr1.sample0_b) v(xr1.slot0p_top) v(xr1.slot0p_bottom) v(xr1.boot0p_gate) v(xr1.boot0p_high) v(xr1.boot0p_low) v(xr1.boot0p_pgate) v(xr1.boot0p_upper) v(xr1.boot0p_mid) v(xr1.slot0n_top) v(xr1.slot0n_bottom) v(xr1.boot0n_gate) v(xr1.boot0n_high) v(xr1.boot0n_low) v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.sample1) v(xr1.sample1_b) v(xr1.slot1p_top) v(xr1.slot1p_bottom) v(xr1.boot1p_gate) v(xr1.boot1p_high) v(xr1.boot1p_low) v(xr1.boot1p_pgate) v(xr1.boot1p_upper) v(xr1.boot1p_mid) v(xr1.slot1n_top) v(xr1.slot1n_bottom) v(xr1.boot1n_gate) v(xr1.boot1n_high) v(xr1.boot1n_low) v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.sample2) v(xr1.sample2_b) v(xr1.slot2p_top) v(xr1.slot2p_bottom) v(xr1.boot2p_gate) v(xr1.boot2p_high) v(xr1.boot2p_low) v(xr1.boot2p_pgate) v(xr1.boot2p_upper) v(xr1.boot2p_mid) v(xr1.slot2n_top) v(xr1.slot2n_bottom) v(xr1.boot2n_gate) v(xr1.boot2n_high) v(xr1.boot2n_low) v(xr1.boot2n_pgate) v(xr1.boot2n_upper) v(xr1.boot2n_mid)
+rusage totcputime
 .endc
 
 .end
