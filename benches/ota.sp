@@ -102,9 +102,9 @@ rdacbp dacbp_source dacbp 100
 rdacbn dacbn_source dacbn 100
 
 * RESONATORS
-xr1 vdd 0 inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 reset
+xr1 vdd 0 inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 reset vdd
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r1 e3 e4 e1b e2br1 e3b e4b odd even oddb evenb porlune_resonator1
-xr2 vdd 0 r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 reset
+xr2 vdd 0 r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 reset vdd
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r2 e3 e4 e1b e2br2 e3b e4b odd even oddb evenb porlune_resonator2
 cload_p r2p 0 35f    $ comparator input pair and the top cell's wiring
 cload_n r2n 0 35f

@@ -9,9 +9,9 @@ Xphases vdd_phases vss clock power_down clock_enable clock_gated
 Xsequencer vdd_logic vss clock_gated power_down bias_enable clock_enable resonator_reset valid_core porlune_sequencer
 
 * RESONATORS
-Xr1 vdd_r1 vss inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 resonator_reset
+Xr1 vdd_r1 vss inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 resonator_reset bias_enable
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_resonator1
-Xr2 vdd_r2 vss r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 resonator_reset
+Xr2 vdd_r2 vss r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 resonator_reset bias_enable
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_resonator2
 
 * QUANTIZER AND DAC

@@ -1,4 +1,4 @@
-.subckt porlune_ota vdd vss inp inn outp outn vcm ibias odd even oddb evenb
+.subckt porlune_ota vdd vss inp inn outp outn vcm ibias enable odd even oddb evenb
 
 * BIAS
 * PMOS fingers are 10u/0.5 at 6.7 uA, NMOS fingers 10u/0.5 at 20 uA.
@@ -75,6 +75,21 @@ XR2NN sense2n odd vcm vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.6
 XR2NP sense2n oddb vcm vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XK2N sense2n_gate even cmfb vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XB2N sense2n_gate odd cmref vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* POWER-DOWN
+* With the bias off, the mirror gates would float a diode drop below vdd and the
+* sink gates near ground, and 900 um of PMOS would leak through the sinks. Every
+* PMOS gate is held at vdd and every NMOS gate at ground instead. The pull-downs
+* are short, because long lv NMOS leak more in this kit.
+XMdisable_p disable enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdisable_n disable enable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_vbp vbp enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpark_vbpc vbpc enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpark_ibias ibias disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpark_cmfb cmfb disable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_cmref cmref disable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_boostp boostp disable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_boostn boostn disable vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 Cw_outp outp vss 10f    $ estimate until drawn

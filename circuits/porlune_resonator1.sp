@@ -1,8 +1,8 @@
-.subckt porlune_resonator1 vdd vss inp inn outp outn dacap dacan dacbp dacbn vcm vcmi ibias reset
+.subckt porlune_resonator1 vdd vss inp inn outp outn dacap dacan dacbp dacbn vcm vcmi ibias reset enable
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
 
 * AMPLIFIER
-XOTA vdd vss vgp vgn outp outn vcm ibias odd even oddb evenb porlune_ota
+XOTA vdd vss vgp vgn outp outn vcm ibias enable odd even oddb evenb porlune_ota
 
 * The input switches are bootstrapped: their gate rides vdd above the input. The PMOS
 * wells that see the boosted plate sit on it, and the gate pull-down has a cascode, so
