@@ -72,27 +72,44 @@ Cinput_n inn 0 0.5p
 
 * BLOCKS
 Xphases vdd_phases 0 clock power_down enable clock_gated p1 p2 p3 p4 p1b p2b p3b p4b
-+ e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_phases
++ e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd porlune_phases
 Xcomparator vdd_comparator 0 inp inn e1 e2 e3 e4 bit bitb porlune_comparator
 Xdac vdd_dac 0 bit bitb vrefp vrefn vcm p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b
-+ odd even oddb evenb dacap dacan dacbp dacbn porlune_dac
++ odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ dac0p dac0n dac1p dac1n dac2p dac2n dacap dacan dacbp dacbn porlune_dac
 
 * LOADS
-* Bit and bitb also drive the output buffer. Each DAC plate drives CD1 and CD2, whose top plates
-* sit near VCMI, plus 40 fF of route.
+* Bit and bitb also drive the output buffer. Each slot plate drives a CD1 and each set plate a
+* CD2, whose top plates sit near VCMI, with their route. The slot enables carry route here.
 Xbit_load bit_load bit vdd_logic 0 sg13g2_inv_1
 Xbitb_load bitb_load bitb vdd_logic 0 sg13g2_inv_1
 Cbit bit 0 10f
 Cbitb bitb 0 10f
-.subckt plate_load plate top
+.subckt slot_load plate top
 XCd1 top plate cap_cmim w=23.1u l=23.1u
-XCd2 top plate cap_cmim w=10u l=10u
-Croute plate 0 40f
+Croute plate 0 30f
 .ends
-Xload_ap dacap switch_low plate_load
-Xload_an dacan switch_low plate_load
-Xload_bp dacbp switch_low plate_load
-Xload_bn dacbn switch_low plate_load
+.subckt set_load plate top
+XCd2 top plate cap_cmim w=10u l=10u
+Croute plate 0 20f
+.ends
+Xload_0p dac0p switch_low slot_load
+Xload_0n dac0n switch_low slot_load
+Xload_1p dac1p switch_low slot_load
+Xload_1n dac1n switch_low slot_load
+Xload_2p dac2p switch_low slot_load
+Xload_2n dac2n switch_low slot_load
+Xload_ap dacap switch_low set_load
+Xload_an dacan switch_low set_load
+Xload_bp dacbp switch_low set_load
+Xload_bn dacbn switch_low set_load
+Cslot0_even slot0_even 0 30f
+Cslot0_odd slot0_odd 0 30f
+Cslot1_even slot1_even 0 30f
+Cslot1_odd slot1_odd 0 30f
+Cslot2_even slot2_even 0 30f
+Cslot2_odd slot2_odd 0 30f
 * Each phase line carries its switch gates and route, as plain capacitors here since the phases
 * bench loads the lines with real gates. Nothing uses the E complements, so they carry route only.
 Cline_p1 p1 0 0.5p
@@ -119,7 +136,8 @@ Cline_evenb evenb 0 0.25p
 .csparam supply={vdd}
 .csparam period={tclock}
 .control
-save v(inp) v(inn) v(bit) v(xcomparator.any) v(xdac.bit_a) v(xdac.bit_b) v(dacap) v(dacan)
+save v(inp) v(inn) v(bit) v(xcomparator.any) v(xdac.bit_a) v(xdac.bit_b) v(dacap) v(dacan) v(dacbp) v(dacbn)
++ v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n)
 + i(vcomparator) i(vdac) i(vrefp) i(vrefn)
 tran 1n 1.18u
 let half = supply/2
@@ -177,7 +195,8 @@ echo "resolve_ns = $&resolve_ns"
 * Each must hold the decision made on the E fall just after that edge. Every decision, the eight
 * at +/-1 mV included, is also checked against the input's sign. linearize keeps the 1 ns step of
 * the transient, so each level is read at least a nanosecond clear of its edge.
-linearize v(inp) v(inn) v(bit) v(xdac.bit_a) v(xdac.bit_b)
+linearize v(inp) v(inn) v(bit) v(xdac.bit_a) v(xdac.bit_b) v(dacap) v(dacan) v(dacbp) v(dacbn)
++ v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n)
 let half = supply/2
 let step = period/2
 let grid = time[1] - time[0]
@@ -206,5 +225,36 @@ while edge < 49
 end
 echo "dac_bit_errors = $&dac_bit_errors"
 echo "decision_errors = $&decision_errors"
+
+* DAC STEP AGAINST THE INPUT STEP
+* The input plates step from vin to VCM, so for a decision of one each DAC must step its
+* differential plate voltage up. R2's set plates sit at -0.5 V at the end of the charging
+* phase and are shorted in the transfer. R1's slot plates are shorted while sampling and sit at
+* +0.5 V at the end of the transfer, two phases on, where the other two slots read near zero.
+let dac_sign_errors = 0
+let edge = 25
+while edge < 47
+  let edge_time = 10n + edge*step
+  let decision_index = floor((edge_time + 6.5n - time[0])/grid)
+  let charged_index = floor((edge_time + step - 2n - time[0])/grid)
+  let transfer_index = floor((edge_time + 2*step - 2n - time[0])/grid)
+  let decision = v(bit)[$&decision_index] gt half
+  if edge % 2 = 0
+    let r2_step = v(dacan)[$&charged_index] - v(dacap)[$&charged_index]
+  else
+    let r2_step = v(dacbn)[$&charged_index] - v(dacbp)[$&charged_index]
+  end
+  let r1_step = v(dac0p)[$&transfer_index] - v(dac0n)[$&transfer_index]
+  let r1_step = r1_step + v(dac1p)[$&transfer_index] - v(dac1n)[$&transfer_index]
+  let r1_step = r1_step + v(dac2p)[$&transfer_index] - v(dac2n)[$&transfer_index]
+  if (r2_step gt 0.2) <> decision | abs(r2_step) < 0.2
+    let dac_sign_errors = dac_sign_errors + 1
+  end
+  if (r1_step gt 0.2) <> decision | abs(r1_step) < 0.2
+    let dac_sign_errors = dac_sign_errors + 1
+  end
+  let edge = edge + 1
+end
+echo "dac_sign_errors = $&dac_sign_errors"
 .endc
 .end

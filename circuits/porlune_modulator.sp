@@ -5,12 +5,14 @@ Xbias vdd_bias vss bias_enable ibias1 ibias2 porlune_bias
 
 * CLOCKING AND WAKE
 Xphases vdd_phases vss clock power_down clock_enable clock_gated
-+ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_phases
++ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd porlune_phases
 Xsequencer vdd_logic vss clock_gated power_down bias_enable clock_enable resonator_reset valid_core porlune_sequencer
 
 * RESONATORS
-Xr1 vdd_r1 vss inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 resonator_reset bias_enable
-+ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_resonator1
+Xr1 vdd_r1 vss inp inn r1p r1n dac0p dac0n dac1p dac1n dac2p dac2n vcm vcmi ibias1 resonator_reset bias_enable
++ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd porlune_resonator1
 Xr2 vdd_r2 vss r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 resonator_reset bias_enable
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb porlune_resonator2
 
@@ -18,7 +20,8 @@ Xr2 vdd_r2 vss r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 resonator
 Xcomparator vdd_comparator vss r2p r2n e1 e2 e3 e4 bit bitb porlune_comparator
 Xdac vdd_dac vss bit bitb vrefp vrefn vcm
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
-+ dacap dacan dacbp dacbn porlune_dac
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ dac0p dac0n dac1p dac1n dac2p dac2n dacap dacan dacbp dacbn porlune_dac
 
 * OUTPUT BUFFERS
 XMdout1n doutb bit vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -64,10 +67,22 @@ Cw_r1p r1p vss 20f
 Cw_r1n r1n vss 20f
 Cw_r2p r2p vss 15f
 Cw_r2n r2n vss 15f
-Cw_dacap dacap vss 40f
-Cw_dacan dacan vss 40f
-Cw_dacbp dacbp vss 40f
-Cw_dacbn dacbn vss 40f
+Cw_dacap dacap vss 20f     $ R2's set plates
+Cw_dacan dacan vss 20f
+Cw_dacbp dacbp vss 20f
+Cw_dacbn dacbn vss 20f
+Cw_dac0p dac0p vss 30f     $ R1's slot plates, across its array
+Cw_dac0n dac0n vss 30f
+Cw_dac1p dac1p vss 30f
+Cw_dac1n dac1n vss 30f
+Cw_dac2p dac2p vss 30f
+Cw_dac2n dac2n vss 30f
+Cw_slot0_even slot0_even vss 30f
+Cw_slot0_odd slot0_odd vss 30f
+Cw_slot1_even slot1_even vss 30f
+Cw_slot1_odd slot1_odd vss 30f
+Cw_slot2_even slot2_even vss 30f
+Cw_slot2_odd slot2_odd vss 30f
 Cw_bit bit vss 10f
 Cw_bitb bitb vss 10f
 Cw_dout dout vss 100f
