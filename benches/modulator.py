@@ -15,7 +15,10 @@ INPUT_PEAK_V = 0.5                 # -6 dBFS
 FULL_SCALE_V = 1.0
 STROBE_DELAY = 0.6 / SAMPLE_RATE   # read dout well after it has settled
 LATCH_LEAD = 1e-9                  # read the DAC latches just before the phase ends
-COLUMNS = ["clock", "power_down", "valid", "dout", "odd", "bit", "bit_a", "bit_b"]
+COLUMNS = ["clock", "power_down", "valid", "dout", "odd", "bit", "bit_a", "bit_b",
+           "slot0_even", "slot0_odd", "slot1_even", "slot1_odd", "slot2_even", "slot2_odd",
+           "bit0", "bit1", "bit2"]
+SLOTS = 3
 
 
 def figures(waves, vdd):
@@ -40,13 +43,27 @@ def figures(waves, vdd):
     latch_a = levels_at(time, waves["bit_a"], ends - LATCH_LEAD, half)
     latch_b = levels_at(time, waves["bit_b"], ends - LATCH_LEAD, half)
     charged = np.where(odd, latch_a, latch_b)
+    set_errors = np.count_nonzero(charged != decisions)
+
+    # The slot that transfers in a phase sampled two phases before, so its latch holds the
+    # decision read one phase before. A phase without exactly one sampling slot counts too.
+    middles = (starts + ends) / 2
+    enabled = np.array([np.where(odd, levels_at(time, waves[f"slot{slot}_odd"], middles, half),
+                                 levels_at(time, waves[f"slot{slot}_even"], middles, half))
+                        for slot in range(SLOTS)])
+    order_errors = np.count_nonzero(enabled.sum(axis=0) != 1)
+    transfer = (np.argmax(enabled, axis=0) + 1) % SLOTS
+    slot_latches = np.array([levels_at(time, waves[f"bit{slot}"], ends - LATCH_LEAD, half)
+                             for slot in range(SLOTS)])
+    held = slot_latches[transfer, np.arange(RECORD)]
+    slot_errors = np.count_nonzero(held[1:] != decisions[:-1])
 
     return {
         "tone_error_db": abs(to_db(amplitude_v / INPUT_PEAK_V)),
         "tone_dbfs": to_db(amplitude_v / FULL_SCALE_V),
         "wake_us": (valid - release) * 1e6,
         "wake_tone_step_db": tone_step_db(bits, tone),
-        "dac_bit_errors": int(np.count_nonzero(charged != decisions)),
+        "dac_bit_errors": int(set_errors + slot_errors + order_errors),
         # Out-of-band noise leaks into every bin of so short a record: the ideal loop reads about
         # -42 dBc here, so this bin shows only a gross image.
         "image_dbc": bin_level_dbc(bits, RECORD // 2 - TONE_BIN, TONE_BIN),

@@ -50,7 +50,11 @@ Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 .control
 set xtrtol=7
 save v(clock) v(power_down) v(valid) v(dout) v(xmod.odd) v(xmod.bit) v(xmod.xdac.bit_a) v(xmod.xdac.bit_b)
++ v(xmod.slot0_even) v(xmod.slot0_odd) v(xmod.slot1_even) v(xmod.slot1_odd) v(xmod.slot2_even) v(xmod.slot2_odd)
++ v(xmod.xdac.bit0) v(xmod.xdac.bit1) v(xmod.xdac.bit2)
 tran 1n 13.45u
 wrdata modulator.dat v(clock) v(power_down) v(valid) v(dout) v(xmod.odd) v(xmod.bit) v(xmod.xdac.bit_a) v(xmod.xdac.bit_b)
++ v(xmod.slot0_even) v(xmod.slot0_odd) v(xmod.slot1_even) v(xmod.slot1_odd) v(xmod.slot2_even) v(xmod.slot2_odd)
++ v(xmod.xdac.bit0) v(xmod.xdac.bit1) v(xmod.xdac.bit2)
 .endc
 .end

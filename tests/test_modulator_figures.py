@@ -17,8 +17,13 @@ WAKE = 24 * 2 * HALF_PERIOD
 STEP = 0.25e-9
 
 
-def waveforms(bits, flipped=()):
-    """Digital waveforms of a loop run: decision j appears 3 ns after edge j+1 and is charged during that phase."""
+def waveforms(bits, flipped=(), flipped_slots=(), stuck_slot=None):
+    """Digital waveforms of a loop run.
+
+    Decision j appears 3 ns after edge j+1 and is charged into a set during that phase. Slot
+    p mod 3 samples in phase p, and the slot that transfers in phase p holds the decision shown
+    in phase p - 1.
+    """
     count = bits.size + 80
     start = RELEASE + WAKE
     time = np.arange(0, start + (count + 2) * HALF_PERIOD, STEP)
@@ -38,6 +43,20 @@ def waveforms(bits, flipped=()):
         latch[inside] = 1 - latch[inside]
     level["bit_a"] = np.where(level["odd"] > 0, latch, 0.0)
     level["bit_b"] = np.where(level["odd"] > 0, 0.0, latch)
+
+    sampling = phase % 3
+    if stuck_slot is not None:
+        sampling = np.where(phase >= first, stuck_slot, sampling)
+    for slot in range(3):
+        level[f"slot{slot}_odd"] = ((level["odd"] > 0) & (sampling == slot)).astype(float)
+        level[f"slot{slot}_even"] = ((level["odd"] == 0) & (sampling == slot)).astype(float)
+    transfer = (phase % 3 + 1) % 3
+    held = decision[np.maximum(phase - 1, 0)]
+    for index in flipped_slots:
+        inside = phase == first + index
+        held[inside] = 1 - held[inside]
+    for slot in range(3):
+        level[f"bit{slot}"] = np.where(transfer == slot, held, 0.0)
 
     waves = {"time": time}
     for name in modulator.COLUMNS:
@@ -60,6 +79,14 @@ class ModulatorFigures(unittest.TestCase):
     def test_counts_each_wrong_latch(self):
         result = modulator.figures(waveforms(self.bits, flipped=(5, 6, 40, 300, 301, 302, 511)), VDD)
         self.assertEqual(result["dac_bit_errors"], 7)
+
+    def test_counts_each_wrong_slot_latch(self):
+        result = modulator.figures(waveforms(self.bits, flipped_slots=(2, 3, 4, 100, 510)), VDD)
+        self.assertEqual(result["dac_bit_errors"], 5)
+
+    def test_stuck_slot_counter_counts(self):
+        result = modulator.figures(waveforms(self.bits, stuck_slot=0), VDD)
+        self.assertGreater(result["dac_bit_errors"], 100)
 
     def test_inverted_stream_reads_the_same_tone(self):
         ours = modulator.figures(waveforms(self.bits), VDD)["tone_error_db"]
