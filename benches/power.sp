@@ -28,7 +28,7 @@ Lvcmi vcmi_l vcmi 1n
 * CLOCK AND POWER-DOWN
 Vclock clock_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {tclock/2-0.5n} {tclock})
 Rclock clock_source clock 50
-Vpower_down power_down_source 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
+Vpower_down power_down_source 0 pwl(0 {vdd} 1.1u {vdd} 1.1002u 0)
 Rpower_down power_down_source power_down 100
 
 * INPUT TONE
@@ -47,41 +47,50 @@ Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 * that the modulator bench needs in power-down add at most 0.13 nA a node here.
 .options method=gear reltol=1e-3 rshunt=1e10
 .csparam supply={vdd}
-.control
-save i(vdd) v(valid) @r.xmod.rrail_bias[i] @r.xmod.rrail_phases[i] @r.xmod.rrail_logic[i] @r.xmod.rrail_r1[i]
-+ @r.xmod.rrail_r2[i] @r.xmod.rrail_comparator[i] @r.xmod.rrail_dac[i] @r.xmod.rrail_buffers[i]
-tran 1n 4.6u
 
-* POWER-DOWN, LAST MICROSECOND BEFORE RELEASE
-meas tran idown avg i(vdd) from=1u to=2u
+* The power-down row is held at 85 C and the power row at 27 C, so a run above 50 C stops before
+* the release and only a cooler one goes on to convert.
+Btemperature temperature 0 v=temper
+Rtemperature temperature 0 1k
+
+.control
+save i(vdd) v(valid) v(temperature) @r.xmod.rrail_bias[i] @r.xmod.rrail_phases[i] @r.xmod.rrail_logic[i]
++ @r.xmod.rrail_r1[i] @r.xmod.rrail_r2[i] @r.xmod.rrail_comparator[i] @r.xmod.rrail_dac[i] @r.xmod.rrail_buffers[i]
+tran 1n 1.05u
+let hot = v(temperature)[0] gt 50
+
+* POWER-DOWN, HALF A MICROSECOND BEFORE THE RELEASE
+meas tran idown avg i(vdd) from=0.5u to=1u
 let power_down_ua = -idown*1e6
 echo "power_down_ua = $&power_down_ua"
-meas tran down_bias avg @r.xmod.rrail_bias[i] from=1u to=2u
+meas tran down_bias avg @r.xmod.rrail_bias[i] from=0.5u to=1u
 let down_bias_ua = down_bias*1e6
 echo "down_bias_ua = $&down_bias_ua"
-meas tran down_phases avg @r.xmod.rrail_phases[i] from=1u to=2u
+meas tran down_phases avg @r.xmod.rrail_phases[i] from=0.5u to=1u
 let down_phases_ua = down_phases*1e6
 echo "down_phases_ua = $&down_phases_ua"
-meas tran down_logic avg @r.xmod.rrail_logic[i] from=1u to=2u
+meas tran down_logic avg @r.xmod.rrail_logic[i] from=0.5u to=1u
 let down_logic_ua = down_logic*1e6
 echo "down_logic_ua = $&down_logic_ua"
-meas tran down_r1 avg @r.xmod.rrail_r1[i] from=1u to=2u
+meas tran down_r1 avg @r.xmod.rrail_r1[i] from=0.5u to=1u
 let down_r1_ua = down_r1*1e6
 echo "down_r1_ua = $&down_r1_ua"
-meas tran down_r2 avg @r.xmod.rrail_r2[i] from=1u to=2u
+meas tran down_r2 avg @r.xmod.rrail_r2[i] from=0.5u to=1u
 let down_r2_ua = down_r2*1e6
 echo "down_r2_ua = $&down_r2_ua"
-meas tran down_comparator avg @r.xmod.rrail_comparator[i] from=1u to=2u
+meas tran down_comparator avg @r.xmod.rrail_comparator[i] from=0.5u to=1u
 let down_comparator_ua = down_comparator*1e6
 echo "down_comparator_ua = $&down_comparator_ua"
-meas tran down_dac avg @r.xmod.rrail_dac[i] from=1u to=2u
+meas tran down_dac avg @r.xmod.rrail_dac[i] from=0.5u to=1u
 let down_dac_ua = down_dac*1e6
 echo "down_dac_ua = $&down_dac_ua"
-meas tran down_buffers avg @r.xmod.rrail_buffers[i] from=1u to=2u
+meas tran down_buffers avg @r.xmod.rrail_buffers[i] from=0.5u to=1u
 let down_buffers_ua = down_buffers*1e6
 echo "down_buffers_ua = $&down_buffers_ua"
 
 * CONVERTING, ONE MICROSECOND FROM 0.2 US AFTER VALID
+if hot = 0
+tran 1n 3.5u
 let half = supply/2
 meas tran tvalid when v(valid)=$&half rise=1
 let start = tvalid + 0.2u
@@ -113,5 +122,6 @@ echo "run_dac_ma = $&run_dac_ma"
 meas tran run_buffers avg @r.xmod.rrail_buffers[i] from=$&start to=$&stop
 let run_buffers_ma = run_buffers*1e3
 echo "run_buffers_ma = $&run_buffers_ma"
+end
 .endc
 .end

@@ -3,4 +3,4 @@
 * StrongARM's regeneration fall into a few long steps, and 1 mV decisions came out wrong.
 * In power-down every switch is open, and at ss_cold the floating capacitor nodes leave the
 * operating point singular. 10 Gohm from each node to ground lets it solve.
-.options method=trap reltol=1e-3 rshunt=1e10
+.options method=trap reltol=1.5e-3 rshunt=1e10

@@ -301,11 +301,14 @@ decided 7 of its 32 decisions against the input's sign at tt, and with the defau
 tolerance but reltol=2e-3 it still decided one 1 mV input wrongly at ff_hot (scratch runs cmp_h
 and cmp_g, 2026-12-21). At reltol=2e-3 a node may carry 2 mV of error, twice the input, while the
 StrongARM integrates, and the regeneration then fell into a few long steps. The trapezoidal rule
-with reltol=1e-3 and the default charge tolerance decides all 32 at the four corners (scratch
-cmp_i, 2026-12-21: resolve_ns of 0.91, 1.82, 1.65 and 0.61 at tt, ss_cold, ss_hot and ff_hot, 42
-to 58 s of CPU), and gear at the same reltol took 1.5 times as long. The options are now one file,
-``benches/transient_options.sp``, that the modulator and comparator benches both include, and
-the comparator bench's decision check covers the eight 1 mV decisions, which it used to skip.
+with reltol=1.5e-3 and the default charge tolerance decides all 32 at the four corners (scratch
+cmp_k, 2026-12-21: resolve_ns of 0.89, 1.83, 1.59 and 0.61 at tt, ss_cold, ss_hot and ff_hot),
+and so does reltol=1e-3 (scratch cmp_i). Gear decides at reltol=2e-3 too but took 1.2 times as
+long. The options are now one file, ``benches/transient_options.sp``, that the modulator and
+comparator benches both include, and the comparator bench's decision check covers the eight
+1 mV decisions, which it used to skip. The whole modulator took 27.4 min of CPU at tt and at
+ss_cold with reltol=2e-3 (scratch mod_d) and more than 36 min at tt with reltol=1e-3 (scratch
+mod_i, stopped), so reltol=1.5e-3 is the loosest setting that decides correctly.
 
 The first runs of these options read resolve_ns = 1e9 at ff_hot even where every decision was
 right, because ``.options interp`` saved the waveforms on the 1 ns output grid and the strobe and
