@@ -83,11 +83,11 @@ save i(vdd) v(clock) v(enable) v(xphases.awake) v(xphases.clock_high) v(xphases.
 + v(xphases.count_b) v(xphases.count_b_hold) v(xphases.count_b_n) v(xphases.count_b_x)
 + v(xphases.coupled) v(xphases.drive_high) v(xphases.drive_low) v(xphases.e1_stack)
 + v(xphases.e2_stack) v(xphases.e3_stack) v(xphases.e4_stack) v(xphases.fall_n)
-+ v(xphases.fall_stack) v(xphases.late_end) v(xphases.late_high) v(xphases.late_low)
-+ v(xphases.p1_stack) v(xphases.p2_stack) v(xphases.p3_stack) v(xphases.p4_stack)
-+ v(xphases.rail_even) v(xphases.rail_odd) v(xphases.receive_foot) v(xphases.receive_n)
-+ v(xphases.received) v(xphases.replica) v(xphases.replica_foot) v(xphases.rise_n)
-+ v(xphases.rise_stack) v(xphases.run) v(xphases.run_hold) v(xphases.run_n)
++ v(xphases.fall_stack) v(xphases.header_off) v(xphases.late_end) v(xphases.late_high)
++ v(xphases.late_low) v(xphases.p1_stack) v(xphases.p2_stack) v(xphases.p3_stack)
++ v(xphases.p4_stack) v(xphases.rail_even) v(xphases.rail_odd) v(xphases.receive_foot)
++ v(xphases.receive_n) v(xphases.received) v(xphases.replica) v(xphases.replica_foot)
++ v(xphases.rise_n) v(xphases.rise_stack) v(xphases.run) v(xphases.run_hold) v(xphases.run_n)
 + v(xphases.run_stack_n) v(xphases.run_stack_p) v(xphases.slot0_even_hold)
 + v(xphases.slot0_even_x) v(xphases.slot0_odd_hold) v(xphases.slot0_odd_x)
 + v(xphases.slot1_even_hold) v(xphases.slot1_even_x) v(xphases.slot1_odd_hold)
@@ -335,17 +335,17 @@ foreach node xphases.awake xphases.clock_high xphases.clock_low xphases.count_a
 + xphases.count_a_hold xphases.count_a_n xphases.count_a_x xphases.count_b xphases.count_b_hold
 + xphases.count_b_n xphases.count_b_x xphases.coupled xphases.drive_high xphases.drive_low
 + xphases.e1_stack xphases.e2_stack xphases.e3_stack xphases.e4_stack xphases.fall_n
-+ xphases.fall_stack xphases.late_end xphases.late_high xphases.late_low xphases.p1_stack
-+ xphases.p2_stack xphases.p3_stack xphases.p4_stack xphases.rail_even xphases.rail_odd
-+ xphases.receive_foot xphases.receive_n xphases.received xphases.replica xphases.replica_foot
-+ xphases.rise_n xphases.rise_stack xphases.run xphases.run_hold xphases.run_n
-+ xphases.run_stack_n xphases.run_stack_p xphases.slot0_even_hold xphases.slot0_even_x
-+ xphases.slot0_odd_hold xphases.slot0_odd_x xphases.slot1_even_hold xphases.slot1_even_x
-+ xphases.slot1_odd_hold xphases.slot1_odd_x xphases.slot2_even_hold xphases.slot2_even_x
-+ xphases.slot2_odd_hold xphases.slot2_odd_x xphases.stop xphases.stop_hold xphases.tick
-+ xphases.tick_a_stack1 xphases.tick_a_stack2 xphases.tick_b_stack1 xphases.tick_b_stack2
-+ xphases.trip clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb
-+ evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ xphases.fall_stack xphases.header_off xphases.late_end xphases.late_high xphases.late_low
++ xphases.p1_stack xphases.p2_stack xphases.p3_stack xphases.p4_stack xphases.rail_even
++ xphases.rail_odd xphases.receive_foot xphases.receive_n xphases.received xphases.replica
++ xphases.replica_foot xphases.rise_n xphases.rise_stack xphases.run xphases.run_hold
++ xphases.run_n xphases.run_stack_n xphases.run_stack_p xphases.slot0_even_hold
++ xphases.slot0_even_x xphases.slot0_odd_hold xphases.slot0_odd_x xphases.slot1_even_hold
++ xphases.slot1_even_x xphases.slot1_odd_hold xphases.slot1_odd_x xphases.slot2_even_hold
++ xphases.slot2_even_x xphases.slot2_odd_hold xphases.slot2_odd_x xphases.stop xphases.stop_hold
++ xphases.tick xphases.tick_a_stack1 xphases.tick_a_stack2 xphases.tick_b_stack1
++ xphases.tick_b_stack2 xphases.trip clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b
++ e3b e4b odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
   let above = vecmax(v($node)) - supply
   let below = -vecmin(v($node))
   if above > excursion

@@ -9,18 +9,17 @@ Vswitch_low switch_low 0 0.3
 Vswitch_mid switch_mid 0 0.6
 
 * CLOCK
-* The clock starts from its own mean, so the coupling capacitor starts charged to its running
-* level and the skew can be read from the second cycle on.
-Vclock clock_swing clock_mean pulse(0 {vdd} 5n 0.5n 0.5n {tclock/2-0.5n} {tclock})
-Vclock_mean clock_mean 0 pwl(0 {vdd/2} 5n {vdd/2} 5.5n 0)
+* The clock starts from its own mean with a falling edge, and the receiver's input settles
+* within three periods.
+Vclock clock_swing clock_mean pulse({vdd} 0 5n 0.5n 0.5n {tclock/2-0.5n} {tclock})
+Vclock_mean clock_mean 0 pwl(0 {-vdd/2} 5n {-vdd/2} 5.5n 0)
 Rclock clock_swing clock 50
 Cclock_pin clock 0 0.3p
 
 * POWER-DOWN AND ENABLE
-* enable rises just after a rising edge, as the sequencer's flip-flop raises it.
 Vpower_down power_down_source 0 0
 Rpower_down power_down_source power_down 100
-Venable enable_source 0 pwl(0 0 {5n+tclock+2n} 0 {5n+tclock+2.2n} {vdd})
+Venable enable_source 0 pwl(0 0 {5n+0.5*tclock+5n} 0 {5n+0.5*tclock+5.2n} {vdd})
 Renable enable_source enable 1k
 
 * PHASE GENERATOR
@@ -81,43 +80,31 @@ Xload_slot2_odd slot2_odd vdd_logic enable_load
 .control
 set num_threads=1
 save v(p1) v(e1) v(e2) v(e3) v(e4) v(xphases.received)
-tran 1n 0.3u
+tran 5n 0.27u
 let half = supply/2
 
-* SKEW OVER TWO CYCLES
-* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. received shows
-* the share of the receiver.
+* SKEW IN THE SECOND CYCLE
+* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. The first cycle
+* still carries the receiver's settling and is skipped. received shows the share of the receiver.
+let fall1 = -1
+let fall2 = -1
+let fall3 = -1
+let fall4 = -1
+let received_fall = -1
+let received_rise = -1
 meas tran first_p1 when v(p1)=$&half rise=1
-let spacing = 0
-let received_low = 0
-let stale = 0
-let cycle = 1
-while cycle < 3
-  let fall1 = -1
-  let fall2 = -1
-  let fall3 = -1
-  let fall4 = -1
-  let received_fall = -1
-  let received_rise = -1
-  meas tran fall1 when v(e1)=$&half fall=$&cycle from=$&first_p1
-  meas tran fall2 when v(e2)=$&half fall=$&cycle from=$&first_p1
-  meas tran fall3 when v(e3)=$&half fall=$&cycle from=$&first_p1
-  meas tran fall4 when v(e4)=$&half fall=$&cycle from=$&first_p1
-  let search = fall1 - 5n
-  meas tran received_fall when v(xphases.received)=$&half fall=1 from=$&search
-  meas tran received_rise when v(xphases.received)=$&half rise=1 from=$&received_fall
-  if fall1 < 0 | fall2 < fall1 | fall3 < fall2 | fall4 < fall3 | received_fall < 0 | received_rise < received_fall
-    let stale = 1
-  end
-  let spacing = spacing + fall2 - fall1 + fall4 - fall3
-  let received_low = received_low + received_rise - received_fall
-  let cycle = cycle + 1
-end
-let skew_signed_ps = (spacing/4 - period/2)*1e12
-let skew_received_ps = (received_low/2 - period/2)*1e12
+meas tran fall1 when v(e1)=$&half fall=2 from=$&first_p1
+meas tran fall2 when v(e2)=$&half fall=2 from=$&first_p1
+meas tran fall3 when v(e3)=$&half fall=2 from=$&first_p1
+meas tran fall4 when v(e4)=$&half fall=2 from=$&first_p1
+let search = fall1 - 5n
+meas tran received_fall when v(xphases.received)=$&half fall=1 from=$&search
+meas tran received_rise when v(xphases.received)=$&half rise=1 from=$&received_fall
+let skew_signed_ps = ((fall2 - fall1 + fall4 - fall3)/2 - period/2)*1e12
+let skew_received_ps = (received_rise - received_fall - period/2)*1e12
 let skew_ps = abs(skew_signed_ps)
 * A missing edge leaves the figure at a value that fails.
-if stale > 0
+if fall1 < 0 | fall2 < fall1 | fall3 < fall2 | fall4 < fall3 | received_rise < received_fall
   let skew_ps = 1000
 end
 echo "skew_signed_ps = $&skew_signed_ps"

@@ -1,14 +1,18 @@
 .subckt porlune_phases vdd vss clock power_down enable clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
 
 * POWER DOWN
-XMawake_p awake power_down vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMawake_n awake power_down vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* awake and header_off move over several nanoseconds on wake, so the header, the footer and the
+* receiver come up without kicking the nodes they hold.
+XMawake_p awake power_down vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow rise on wake
+XMawake_n awake power_down vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMheader_off_p header_off awake vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMheader_off_n header_off awake vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow fall on wake
 
 * CLOCK RECEIVER
 * The replica holds coupled at the trip point of the receiving inverter, so that inverter
 * switches where CLOCK crosses its own mean.
 XCcouple coupled clock cap_cmim w=11.55u l=11.55u
-XRcouple coupled trip vss rppd w=0.5u l=400u  $ time constant of about a clock period
+XRcouple coupled trip vss rppd w=0.5u l=200u  $ time constant of about half a clock period
 XMreplica_p replica replica vdd vdd sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ area for matching against the receiver
 XMreplica_n replica replica replica_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMreplica_foot replica_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -16,7 +20,7 @@ XMtrip_switch replica awake trip vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p 
 XMreceive_p receive_n coupled vdd vdd sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMreceive_n receive_n coupled receive_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMreceive_foot receive_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMreceive_park receive_n awake vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMreceive_park receive_n awake vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds receive_n while coupled follows CLOCK
 * In power-down coupled is tied to CLOCK, so the coupling capacitor carries no swing and coupled
 * stays inside the rails. trip follows through the resistor and needs no park.
 XMclamp coupled power_down clock vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long for low leakage into coupled
@@ -38,8 +42,8 @@ XMalign_low_n clock_low clock_high vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p
 * DELAYED LEVEL
 * late_low and late_high hold the level of the half that has just ended until the edge pulse is
 * well under way, and then select the odd or the even lines.
-XMlate_low_p late_low received vdd vdd sg13_lv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the non-overlap gap
-XMlate_low_n late_low received vss vss sg13_lv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlate_low_p late_low received vdd vdd sg13_lv_pmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the non-overlap gap
+XMlate_low_n late_low received vss vss sg13_lv_nmos w=1u l=1.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, as late_low falls into light loads
 XMlate_high_p late_high late_low vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlate_high_n late_high late_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlate_end_p late_end late_high vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -105,10 +109,10 @@ XMcount_b_x_p count_b_x count_b_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20
 XMcount_b_x_n count_b_x count_b_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_b_keep_p count_b_hold count_b_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_b_keep_n count_b_hold count_b_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_b_p count_b count_b_x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcount_b_n count_b count_b_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_b_n_p count_b_n count_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcount_b_n_n count_b_n count_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_b_p count_b count_b_x vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the gates of the P stacks
+XMcount_b_n count_b count_b_x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_b_n_p count_b_n count_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcount_b_n_n count_b_n count_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 XMcount_a_pass_n count_a_hold even count_b vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMcount_a_pass_p count_a_hold evenb count_b vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,10 +120,10 @@ XMcount_a_x_p count_a_x count_a_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20
 XMcount_a_x_n count_a_x count_a_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_a_keep_p count_a_hold count_a_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_a_keep_n count_a_hold count_a_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcount_a_p count_a count_a_x vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcount_a_n count_a count_a_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_a_n_p count_a_n count_a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcount_a_n_n count_a_n count_a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMcount_a_p count_a count_a_x vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the gates of the P stacks
+XMcount_a_n count_a count_a_x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_a_n_p count_a_n count_a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcount_a_n_n count_a_n count_a vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMcount_clear count_a_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SLOT COUNTER
@@ -193,7 +197,7 @@ XMclear_slot0_odd slot0_odd_hold run vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.20
 * power-down only those two devices stand across the supply. Every E line falls on tick through
 * its own NMOS, and each P line follows one gate after its odd or even complement, which gives the
 * E lead.
-XMheader drive_high power_down vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ three lines rise at once
+XMheader drive_high header_off vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ three lines rise at once
 XMfooter drive_low awake vss vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 XMdecouple_high vss drive_high vss vss sg13_lv_nmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  $ supplies the edge, the header the average
 XMdecouple_low vdd drive_low vdd vdd sg13_lv_pmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
