@@ -9,17 +9,17 @@ Vswitch_low switch_low 0 0.3
 Vswitch_mid switch_mid 0 0.6
 
 * CLOCK
-* The clock starts from its own mean with a falling edge, and the receiver's input settles
-* within three periods.
+* The clock starts with a falling edge from 0.61 of the supply, which leaves the coupling
+* capacitor near its charge of the running clock, and the receiver settles within two periods.
 Vclock clock_swing clock_mean pulse({vdd} 0 5n 0.5n 0.5n {tclock/2-0.5n} {tclock})
-Vclock_mean clock_mean 0 pwl(0 {-vdd/2} 5n {-vdd/2} 5.5n 0)
+Vclock_mean clock_mean 0 pwl(0 {-0.39*vdd} 5n {-0.39*vdd} 5.5n 0)
 Rclock clock_swing clock 50
 Cclock_pin clock 0 0.3p
 
 * POWER-DOWN AND ENABLE
 Vpower_down power_down_source 0 0
 Rpower_down power_down_source power_down 100
-Venable enable_source 0 pwl(0 0 {5n+0.5*tclock+5n} 0 {5n+0.5*tclock+5.2n} {vdd})
+Venable enable_source 0 pwl(0 0 6n 0 6.2n {vdd})
 Renable enable_source enable 1k
 
 * PHASE GENERATOR
@@ -80,12 +80,13 @@ Xload_slot2_odd slot2_odd vdd_logic enable_load
 .control
 set num_threads=1
 save v(p1) v(e1) v(e2) v(e3) v(e4) v(xphases.received)
-tran 5n 0.27u
+tran 1n 0.31u
 let half = supply/2
 
-* SKEW IN THE SECOND CYCLE
-* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. The first cycle
-* still carries the receiver's settling and is skipped. received shows the share of the receiver.
+* SKEW IN THE THIRD CYCLE
+* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. The first two
+* cycles still carry the receiver's settling and are skipped. received shows the share of the
+* receiver.
 let fall1 = -1
 let fall2 = -1
 let fall3 = -1
@@ -93,10 +94,10 @@ let fall4 = -1
 let received_fall = -1
 let received_rise = -1
 meas tran first_p1 when v(p1)=$&half rise=1
-meas tran fall1 when v(e1)=$&half fall=2 from=$&first_p1
-meas tran fall2 when v(e2)=$&half fall=2 from=$&first_p1
-meas tran fall3 when v(e3)=$&half fall=2 from=$&first_p1
-meas tran fall4 when v(e4)=$&half fall=2 from=$&first_p1
+meas tran fall1 when v(e1)=$&half fall=3 from=$&first_p1
+meas tran fall2 when v(e2)=$&half fall=3 from=$&first_p1
+meas tran fall3 when v(e3)=$&half fall=3 from=$&first_p1
+meas tran fall4 when v(e4)=$&half fall=3 from=$&first_p1
 let search = fall1 - 5n
 meas tran received_fall when v(xphases.received)=$&half fall=1 from=$&search
 meas tran received_rise when v(xphases.received)=$&half rise=1 from=$&received_fall

@@ -12,7 +12,7 @@ XMheader_off_n header_off awake vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.
 * The replica holds coupled at the trip point of the receiving inverter, so that inverter
 * switches where CLOCK crosses its own mean.
 XCcouple coupled clock cap_cmim w=11.55u l=11.55u
-XRcouple coupled trip vss rppd w=0.5u l=200u  $ time constant of about half a clock period
+XRcouple coupled trip vss rppd w=0.5u l=400u  $ time constant of about a clock period
 XMreplica_p replica replica vdd vdd sg13_lv_pmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ area for matching against the receiver
 XMreplica_n replica replica replica_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMreplica_foot replica_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -88,6 +88,7 @@ XMstop_keep_n stop_hold stop vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102
 
 XMrun_pa run_stack_p stop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets run inside one edge pulse
 XMrun_pb run_hold rise_n run_stack_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMfall_balance vdd fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the load of run_pb on rise_n
 XMrun_na run_hold tick run_stack_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrun_park run_hold power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
