@@ -43,7 +43,7 @@ XMalign_low_n clock_low clock_high vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p
 * late_low and late_high hold the level of the half that has just ended until the edge pulse is
 * well under way, and then select the odd or the even lines.
 XMlate_low_p late_low received vdd vdd sg13_lv_pmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets the non-overlap gap
-XMlate_low_n late_low received vss vss sg13_lv_nmos w=1u l=1.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, as late_low falls into light loads
+XMlate_low_n late_low received vss vss sg13_lv_nmos w=1u l=1.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ long, so the pulse after a rising edge is as wide as the other
 XMlate_high_p late_high late_low vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlate_high_n late_high late_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlate_end_p late_end late_high vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
