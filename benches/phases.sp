@@ -329,7 +329,8 @@ let edge_ns = vecmax(edges)*1e9
 echo "edge_ns = $&edge_ns"
 
 * RAIL EXCURSION
-* Every node of the block, through power-down, wake and running.
+* Every node of the block, through power-down, wake and running. The list follows the netlist
+* by hand, and a node left out of it is not checked.
 let excursion = 0
 foreach node xphases.awake xphases.clock_high xphases.clock_low xphases.count_a
 + xphases.count_a_hold xphases.count_a_n xphases.count_a_x xphases.count_b xphases.count_b_hold
