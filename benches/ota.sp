@@ -2,7 +2,7 @@ Porlune OTAs in their resonators: gain, settling, phase margins and offset
 
 * TIMING
 .param th=23.3645n period={4*th} edge=0.2n early=0.3n
-.param tfreeze={13*th} tramp={13*th+40n}
+.param tfreeze={5*th} tramp={5*th+40n}
 
 * SUPPLY, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
@@ -16,6 +16,14 @@ vcmi_source vcmi_pin 0 0.3
 rcmi vcmi_pin vcmi_l 10
 lcmi vcmi_l vcmi 1n
 xcvcmi vcmi 0 cap_cmim w=40u l=40u m=4
+vrefp_source vrefp_pin 0 0.85
+rrefp vrefp_pin vrefp_l 10
+lrefp vrefp_l vrefp 1n
+xcvrefp vrefp 0 cap_cmim w=40u l=40u m=4
+vrefn_source vrefn_pin 0 0.35
+rrefn vrefn_pin vrefn_l 10
+lrefn vrefn_l vrefn 1n
+xcvrefn vrefn 0 cap_cmim w=40u l=40u m=4
 
 * PHASES
 * Pulses at the CLOCK rate with 0.6 ns of non-overlap at vdd/2. From tfreeze on, P2 and E2
@@ -66,40 +74,51 @@ eodd odd 0 vol='v(p1) + v(p3)'
 eeven even 0 vol='v(p2) + v(p4) - {vdd} * v(ac_even)'
 eoddb oddb 0 vol='{vdd} - v(odd)'
 eevenb evenb 0 vol='{vdd} - v(even)'
+* The DAC keeps the real even line in the AC states, so its set A plates stay shorted as in P2.
+eeven_dac even_dac 0 vol='v(p2) + v(p4)'
+eevenb_dac evenb_dac 0 vol='{vdd} - v(even_dac)'
 
-* RESET, INPUT AND DAC
-* Reset for one cycle of four phases, then an input and DAC sequence that leaves both
-* resonators at -0.2 V at the end of phase 12 (P1) and at +0.2 V at the end of phase 13 (P2),
-* a 0.4 V step at the start of the frozen P2. Values hold for a whole phase.
-vresetx resetx 0 pwl(0 {vdd} {4*th-0.5n} {vdd} {4*th-0.3n} 0)
+* RESET, STATE AND BITS
+* Reset for phases 0 and 1, then inputs of +0.4 V in phases 1 and 2 and bits of 1 0 0 1 in
+* phases 1 to 4. These take the first resonator's set A to -0.117 V in phase 3 (P4) and its
+* set B to -0.2 V in phase 4 (P1), so that the frozen P2 of phase 5 steps it to +0.2 V. A
+* current into the virtual grounds servoes each resonator to the same states, which trims
+* what the reset leaves behind and moves the second resonator, and lets go 2.5 ns before
+* each phase ends. The 0.4 V step then carries the CF reversal, the DAC's transfer and the
+* second resonator's sample of the first.
+vresetx resetx 0 pwl(0 {vdd} {2*th-0.5n} {vdd} {2*th-0.3n} 0)
 ereset reset 0 vol='v(resetx) * (1 - v(ac_p2))'
-vinp inp_source 0 pwl(0 0.6 {4*th} 0.6 {4*th+0.2n} 0.485 {5*th} 0.485 {5*th+0.2n} 0.815
-+ {6*th} 0.815 {6*th+0.2n} 0.76 {7*th} 0.76 {7*th+0.2n} 0.315 {8*th} 0.315 {8*th+0.2n} 0.395
-+ {9*th} 0.395 {9*th+0.2n} 0.955 {10*th} 0.955 {10*th+0.2n} 0.85 {11*th} 0.85 {11*th+0.2n} 0.6)
-vinn inn_source 0 pwl(0 0.6 {4*th} 0.6 {4*th+0.2n} 0.715 {5*th} 0.715 {5*th+0.2n} 0.385
-+ {6*th} 0.385 {6*th+0.2n} 0.44 {7*th} 0.44 {7*th+0.2n} 0.885 {8*th} 0.885 {8*th+0.2n} 0.805
-+ {9*th} 0.805 {9*th+0.2n} 0.245 {10*th} 0.245 {10*th+0.2n} 0.35 {11*th} 0.35 {11*th+0.2n} 0.6)
+vinp inp_source 0 pwl(0 0.6 {1*th+0.2n} 0.6 {1*th+0.4n} 0.8 {3*th+0.2n} 0.8 {3*th+0.4n} 0.6)
+vinn inn_source 0 pwl(0 0.6 {1*th+0.2n} 0.6 {1*th+0.4n} 0.4 {3*th+0.2n} 0.4 {3*th+0.4n} 0.6)
 rinp inp_source inp 50
 rinn inn_source inn 50
+vstate_on state_on 0 pwl(0 0 {3*th+1n} 0 {3*th+1.5n} 1 {4*th-3n} 1 {4*th-2.5n} 0
++ {4*th+1n} 0 {4*th+1.5n} 1 {5*th-3n} 1 {5*th-2.5n} 0)
+vstate1 state1 0 pwl(0 -0.1167 {4*th} -0.1167 {4*th+0.5n} -0.2)
+vstate2 state2 0 pwl(0 0.013 {4*th} 0.013 {4*th+0.5n} -0.2)
+* The servo currents are limited to a third of what the OTA can deliver at ss_cold, because
+* a larger current drives the virtual grounds beyond the rails and loses their charge.
+bstate1 xr1.vgn xr1.vgp i='30u * v(state_on) * tanh(16 * (v(state1) - v(r1p) + v(r1n)))'
+bstate2 xr2.vgn xr2.vgp i='10u * v(state_on) * tanh(5 * (v(state2) - v(r2p) + v(r2n)))'
 
-* Set A charges its DAC capacitors in P1 and P3 (phases 4, 6, 8, 10), set B in P2 and P4
-* (phases 5, 7, 9, 11). d = 0.32 -0.05 -0.22 0.50 for set A and 0.16 0.03 -0.21 0.39 for set B.
-vdacap dacap_source 0 pwl(0 0.6 {4*th} 0.6 {4*th+0.5n} 0.76 {5*th} 0.76 {5*th+0.5n} 0.6
-+ {6*th} 0.6 {6*th+0.5n} 0.575 {7*th} 0.575 {7*th+0.5n} 0.6 {8*th} 0.6 {8*th+0.5n} 0.49
-+ {9*th} 0.49 {9*th+0.5n} 0.6 {10*th} 0.6 {10*th+0.5n} 0.85 {11*th} 0.85 {11*th+0.5n} 0.6)
-vdacan dacan_source 0 pwl(0 0.6 {4*th} 0.6 {4*th+0.5n} 0.44 {5*th} 0.44 {5*th+0.5n} 0.6
-+ {6*th} 0.6 {6*th+0.5n} 0.625 {7*th} 0.625 {7*th+0.5n} 0.6 {8*th} 0.6 {8*th+0.5n} 0.71
-+ {9*th} 0.71 {9*th+0.5n} 0.6 {10*th} 0.6 {10*th+0.5n} 0.35 {11*th} 0.35 {11*th+0.5n} 0.6)
-vdacbp dacbp_source 0 pwl(0 0.6 {5*th} 0.6 {5*th+0.5n} 0.68 {6*th} 0.68 {6*th+0.5n} 0.6
-+ {7*th} 0.6 {7*th+0.5n} 0.615 {8*th} 0.615 {8*th+0.5n} 0.6 {9*th} 0.6 {9*th+0.5n} 0.495
-+ {10*th} 0.495 {10*th+0.5n} 0.6 {11*th} 0.6 {11*th+0.5n} 0.795 {12*th} 0.795 {12*th+0.5n} 0.6)
-vdacbn dacbn_source 0 pwl(0 0.6 {5*th} 0.6 {5*th+0.5n} 0.52 {6*th} 0.52 {6*th+0.5n} 0.6
-+ {7*th} 0.6 {7*th+0.5n} 0.585 {8*th} 0.585 {8*th+0.5n} 0.6 {9*th} 0.6 {9*th+0.5n} 0.705
-+ {10*th} 0.705 {10*th+0.5n} 0.6 {11*th} 0.6 {11*th+0.5n} 0.405 {12*th} 0.405 {12*th+0.5n} 0.6)
-rdacap dacap_source dacap 100
-rdacan dacan_source dacan 100
-rdacbp dacbp_source dacbp 100
-rdacbn dacbn_source dacbn 100
+* A decision is valid about 1 ns after the E fall that ends the phase before the one it
+* charges, as from the comparator.
+vbit bit_source 0 pwl(0 0 {1*th+0.2n} 0 {1*th+0.4n} {vdd} {2*th+0.2n} {vdd} {2*th+0.4n} 0
++ {4*th+0.2n} 0 {4*th+0.4n} {vdd})
+ebitb bitb_source 0 vol='{vdd} - v(bit_source)'
+rbit bit_source bit 200
+rbitb bitb_source bitb 200
+cwire_bit bit 0 10f    $ top cell's wiring
+cwire_bitb bitb 0 10f
+
+* DAC
+xdac vdd 0 bit bitb vrefp vrefn vcm p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r2 e3 e4 e1b e2br2 e3b e4b
++ odd even_dac oddb evenb_dac
++ dacap dacan dacbp dacbn porlune_dac
+cwire_dacap dacap 0 40f    $ top cell's wiring
+cwire_dacan dacan 0 40f
+cwire_dacbp dacbp 0 40f
+cwire_dacbn dacbn 0 40f
 
 * RESONATORS
 xr1 vdd 0 inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 reset vdd
@@ -112,15 +131,27 @@ cwire_p r1p 0 20f    $ top cell's wiring
 cwire_n r1n 0 20f
 
 * DC GAIN STAIRCASE
-* From tramp, a current into the virtual grounds of the frozen loop servoes each output to a
-* staircase (+0.25, +0.35, 0, -0.25 and -0.35 V, each held for 60 ns) with a 10 ns time
-* constant, slow against the loop itself. At each settled level the servo current is nil.
-vservo_on servo_on 0 pwl(0 0 {tramp} 0 {tramp+1n} 1)
-vtarget target 0 pwl(0 0.2 {tramp} 0.2 {tramp+12.5n} 0.25 {tramp+72.5n} 0.25 {tramp+97.5n} 0.35
-+ {tramp+157.5n} 0.35 {tramp+245n} 0 {tramp+305n} 0 {tramp+367.5n} -0.25 {tramp+427.5n} -0.25
-+ {tramp+452.5n} -0.35 {tramp+512.5n} -0.35)
-bservo1 xr1.vgn xr1.vgp i='240u * v(servo_on) * (v(target) - v(r1p) + v(r1n))'
-bservo2 xr2.vgn xr2.vgp i='25u * v(servo_on) * (v(target) - v(r2p) + v(r2n))'
+* From tramp, charge into the virtual grounds of the frozen loop steps each output to
+* +0.25, +0.35, 0, -0.25 and -0.35 V at 15 mV/ns, so that the OTA never slews. Each current
+* is CF/2 times the rate below, with CF taken 2% above its drawn value, plus a servo that
+* takes up the spread of CF over the corners and lets go 8 ns after the ramp. Each level
+* then holds for 16 ns with no current, so the loop settles on its own.
+vrate rate 0 pwl(0 0
++ {tramp+0n} 0 {tramp+0.3n} 1.5e+07 {tramp+3.633n} 1.5e+07 {tramp+3.933n} 0
++ {tramp+28.9333n} 0 {tramp+29.2333n} 1.5e+07 {tramp+35.9n} 1.5e+07 {tramp+36.2n} 0
++ {tramp+61.2n} 0 {tramp+61.5n} -1.5e+07 {tramp+84.83n} -1.5e+07 {tramp+85.13n} 0
++ {tramp+110.133n} 0 {tramp+110.433n} -1.5e+07 {tramp+127.1n} -1.5e+07 {tramp+127.4n} 0
++ {tramp+152.4n} 0 {tramp+152.7n} -1.5e+07 {tramp+159.4n} -1.5e+07 {tramp+159.7n} 0)
+vtarget target 0 pwl(0 0.2 {tramp+0.15n} 0.2 {tramp+3.783n} 0.25
++ {tramp+29.0833n} 0.25 {tramp+36.05n} 0.35 {tramp+61.35n} 0.35 {tramp+84.98n} 0
++ {tramp+110.283n} 0 {tramp+127.3n} -0.25 {tramp+152.55n} -0.25 {tramp+159.5n} -0.35)
+vservo_on servo_on 0 pwl(0 0 {tramp+0n} 0 {tramp+0.3n} 1 {tramp+11.63n} 1 {tramp+11.93n} 0
++ {tramp+28.9333n} 0 {tramp+29.2333n} 1 {tramp+43.9n} 1 {tramp+44.2n} 0
++ {tramp+61.2n} 0 {tramp+61.5n} 1 {tramp+92.83n} 1 {tramp+93.13n} 0
++ {tramp+110.133n} 0 {tramp+110.433n} 1 {tramp+135.1n} 1 {tramp+135.4n} 0
++ {tramp+152.4n} 0 {tramp+152.7n} 1 {tramp+167.4n} 1 {tramp+167.7n} 0)
+bpulse1 xr1.vgn xr1.vgp i='2.45p * v(rate) + 30u * v(servo_on) * tanh(16 * (v(target) - v(r1p) + v(r1n)))'
+bpulse2 xr2.vgn xr2.vgp i='0.253p * v(rate) + 10u * v(servo_on) * tanh(5 * (v(target) - v(r2p) + v(r2n)))'
 
 * LOOP BREAKS FOR THE AC ANALYSES
 * Both loops are measured by Tian's method: a series voltage and a shunt current injection at
@@ -186,65 +217,77 @@ set num_threads=1
 save v(r1p) v(r1n) v(r2p) v(r2n) v(xr1.vgp) v(xr1.vgn) v(xr2.vgp) v(xr2.vgn)
 + v(cut1p) v(cut1n) v(cut2p) v(cut2n) v(cm1) v(cm2) v(xr1.xota.cmfb) v(xr2.xota.cmfb)
 + i(vprobe1p) i(vprobe1n) i(vprobe2p) i(vprobe2n) i(vprobecm1) i(vprobecm2) v(p2) v(p2b)
++ @n.xr1.xota.xmpcp.nsg13_lv_pmos[vds] @n.xr1.xota.xmpcp.nsg13_lv_pmos[vdss]
++ @n.xr1.xota.xmpcn.nsg13_lv_pmos[vds] @n.xr1.xota.xmpcn.nsg13_lv_pmos[vdss]
++ @n.xr1.xota.xmpsp.nsg13_lv_pmos[vds] @n.xr1.xota.xmpsp.nsg13_lv_pmos[vdss]
++ @n.xr1.xota.xmpsn.nsg13_lv_pmos[vds] @n.xr1.xota.xmpsn.nsg13_lv_pmos[vdss]
++ @n.xr2.xota.xmpcp.nsg13_lv_pmos[vds] @n.xr2.xota.xmpcp.nsg13_lv_pmos[vdss]
++ @n.xr2.xota.xmpcn.nsg13_lv_pmos[vds] @n.xr2.xota.xmpcn.nsg13_lv_pmos[vdss]
++ @n.xr2.xota.xmpsp.nsg13_lv_pmos[vds] @n.xr2.xota.xmpsp.nsg13_lv_pmos[vdss]
++ @n.xr2.xota.xmpsn.nsg13_lv_pmos[vds] @n.xr2.xota.xmpsn.nsg13_lv_pmos[vdss]
+
+* Every operating point here needs gmin or source stepping. Source stepping alone takes half
+* the time of the dynamic gmin stepping that follows a failed first iteration.
+option noopiter gminsteps=0
 
 * AC STATE 1: R1 differential cut, both common-mode cuts
+* The three loops are measured together, one voltage and one current injection each. They
+* do not couple in this state: the common-mode loops see the differential one only through
+* mismatch, and the second resonator's inputs are not on its virtual grounds in P2.
 alter vac_p2 dc = 1
 alter vac_e2r2 dc = 1
 alter vac_even dc = 1
 alter vac_cut1 dc = 1
 alter vac_cutcm dc = 1
 
-* R1 differential loop
 alter @vprobe1p[acmag] = 0.5
 alter @vprobe1n[acmag] = 0.5
 alter @vprobe1n[acphase] = 180
+alter @vprobecm1[acmag] = 1
+alter @vprobecm2[acmag] = 1
 ac dec 20 10k 10g
-let tv = -(v(cut1p) - v(cut1n))/(v(xr1.vgp) - v(xr1.vgn))
+let tv_dm1 = -(v(cut1p) - v(cut1n))/(v(xr1.vgp) - v(xr1.vgn))
+let tv_cm1 = -v(cm1)/v(xr1.xota.cmfb)
+let tv_cm2 = -v(cm2)/v(xr2.xota.cmfb)
 alter @vprobe1p[acmag] = 0
 alter @vprobe1n[acmag] = 0
+alter @vprobecm1[acmag] = 0
+alter @vprobecm2[acmag] = 0
 alter @iprobe1p[acmag] = 0.5
 alter @iprobe1n[acmag] = 0.5
 alter @iprobe1n[acphase] = 180
+alter @iprobecm1[acmag] = 1
+alter @iprobecm2[acmag] = 1
 ac dec 20 10k 10g
+alter @iprobe1p[acmag] = 0
+alter @iprobe1n[acmag] = 0
+alter @iprobecm1[acmag] = 0
+alter @iprobecm2[acmag] = 0
+
+* R1 differential loop
 let iy = -(i(vprobe1p) - i(vprobe1n))
 let ti = -(iy - 1)/iy
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop = (ac1.tv_dm1*ti - 1)/(ac1.tv_dm1 + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac cross_dm1 when loop_db=0 fall=last
 meas ac phase_dm1 find loop_deg when loop_db=0 fall=last
-alter @iprobe1p[acmag] = 0
-alter @iprobe1n[acmag] = 0
 
 * R1 common-mode loop
-alter @vprobecm1[acmag] = 1
-ac dec 20 10k 10g
-let tv = -v(cm1)/v(xr1.xota.cmfb)
-alter @vprobecm1[acmag] = 0
-alter @iprobecm1[acmag] = 1
-ac dec 20 10k 10g
 let ti = -(1 + i(vprobecm1))/i(vprobecm1)
-let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let loop = (ac1.tv_cm1*ti - 1)/(ac1.tv_cm1 + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac cross_cm1 when loop_db=0 fall=last
 meas ac phase_cm1 find loop_deg when loop_db=0 fall=last
-alter @iprobecm1[acmag] = 0
 
 * R2 common-mode loop
-alter @vprobecm2[acmag] = 1
-ac dec 20 10k 10g
-let tv = -v(cm2)/v(xr2.xota.cmfb)
-alter @vprobecm2[acmag] = 0
-alter @iprobecm2[acmag] = 1
-ac dec 20 10k 10g
 let ti = -(1 + i(vprobecm2))/i(vprobecm2)
-let loop = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let loop = (ac1.tv_cm2*ti - 1)/(ac1.tv_cm2 + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac cross_cm2 when loop_db=0 fall=last
 meas ac phase_cm2 find loop_deg when loop_db=0 fall=last
-alter @iprobecm2[acmag] = 0
 
 * AC STATE 2: R2 differential cut, R1 closed
 alter vac_e2r1 dc = 1
@@ -264,7 +307,7 @@ alter @iprobe2n[acphase] = 180
 ac dec 20 10k 10g
 let iy = -(i(vprobe2p) - i(vprobe2n))
 let ti = -(iy - 1)/iy
-let loop = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let loop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac cross_dm2 when loop_db=0 fall=last
@@ -273,14 +316,14 @@ alter @iprobe2p[acmag] = 0
 alter @iprobe2n[acmag] = 0
 
 let pm_dm1 = 180 + ac2.phase_dm1
-let pm_dm2 = 180 + ac8.phase_dm2
-let pm_cm1 = 180 + ac4.phase_cm1
-let pm_cm2 = 180 + ac6.phase_cm2
+let pm_dm2 = 180 + ac4.phase_dm2
+let pm_cm1 = 180 + ac2.phase_cm1
+let pm_cm2 = 180 + ac2.phase_cm2
 let pm_differential_deg = (pm_dm1 + pm_dm2)/2 - abs(pm_dm1 - pm_dm2)/2
 let pm_common_deg = (pm_cm1 + pm_cm2)/2 - abs(pm_cm1 - pm_cm2)/2
 setplot const
-let pm_differential_deg = ac8.pm_differential_deg
-let pm_common_deg = ac8.pm_common_deg
+let pm_differential_deg = ac4.pm_differential_deg
+let pm_common_deg = ac4.pm_common_deg
 
 * TRANSIENT
 alter vac_p2 dc = 0
@@ -294,7 +337,10 @@ alter rdc1c 1e15
 alter rdc2p 1e15
 alter rdc2n 1e15
 alter rdc2c 1e15
-tran 1n 860n
+* These tolerances take 1346 time steps against 4225 with the global ones. At tt they read
+* settling 0.22 ns shorter and the gain 0.01 dB lower than with reltol=1e-4 and trtol=7.
+option reltol=1e-3 trtol=40
+tran 1n 350n
 let y1 = v(r1p) - v(r1n)
 let y2 = v(r2p) - v(r2n)
 let x1 = v(xr1.vgp) - v(xr1.vgn)
@@ -302,7 +348,7 @@ let x2 = v(xr2.vgp) - v(xr2.vgn)
 let phase2 = v(p2) - v(p2b)
 
 * Settling of the 0.4 V step at the start of the frozen P2, against the value 38 ns later
-meas tran t_step when phase2=0 rise=4
+meas tran t_step when phase2=0 rise=2
 let t_final = t_step + 38e-9
 meas tran y1_final find y1 at=$&t_final
 meas tran y2_final find y2 at=$&t_final
@@ -313,30 +359,58 @@ meas tran t_settle2 when band2=0.8e-3 fall=last
 let settling1 = t_settle1 - t_step
 let settling2 = t_settle2 - t_step
 
+* Drain-source voltage above saturation of each top cascode and top source
+let headroom0 = @n.xr1.xota.xmpcp.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpcp.nsg13_lv_pmos[vdss]
+let headroom1 = @n.xr1.xota.xmpcn.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpcn.nsg13_lv_pmos[vdss]
+let headroom2 = @n.xr1.xota.xmpsp.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpsp.nsg13_lv_pmos[vdss]
+let headroom3 = @n.xr1.xota.xmpsn.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpsn.nsg13_lv_pmos[vdss]
+let headroom4 = @n.xr2.xota.xmpcp.nsg13_lv_pmos[vds] - @n.xr2.xota.xmpcp.nsg13_lv_pmos[vdss]
+let headroom5 = @n.xr2.xota.xmpcn.nsg13_lv_pmos[vds] - @n.xr2.xota.xmpcn.nsg13_lv_pmos[vdss]
+let headroom6 = @n.xr2.xota.xmpsp.nsg13_lv_pmos[vds] - @n.xr2.xota.xmpsp.nsg13_lv_pmos[vdss]
+let headroom7 = @n.xr2.xota.xmpsn.nsg13_lv_pmos[vds] - @n.xr2.xota.xmpsn.nsg13_lv_pmos[vdss]
+
 * DC gain from the settled levels around +0.3 V and -0.3 V, offset at the zero level
 let t_ramp = t_step + 39.7e-9
-let t_level = t_ramp + 72e-9
+let t_level = t_ramp + 27.93e-9
 meas tran y1a find y1 at=$&t_level
 meas tran x1a find x1 at=$&t_level
 meas tran y2a find y2 at=$&t_level
 meas tran x2a find x2 at=$&t_level
-let t_level = t_ramp + 157e-9
+let t_level = t_ramp + 60.2e-9
 meas tran y1b find y1 at=$&t_level
 meas tran x1b find x1 at=$&t_level
 meas tran y2b find y2 at=$&t_level
 meas tran x2b find x2 at=$&t_level
-let t_level = t_ramp + 305e-9
+meas tran margin_b0 find headroom0 at=$&t_level
+meas tran margin_b1 find headroom1 at=$&t_level
+meas tran margin_b2 find headroom2 at=$&t_level
+meas tran margin_b3 find headroom3 at=$&t_level
+meas tran margin_b4 find headroom4 at=$&t_level
+meas tran margin_b5 find headroom5 at=$&t_level
+meas tran margin_b6 find headroom6 at=$&t_level
+meas tran margin_b7 find headroom7 at=$&t_level
+let t_level = t_ramp + 109.1e-9
 meas tran x1z find x1 at=$&t_level
-let t_level = t_ramp + 427e-9
+meas tran y1z find y1 at=$&t_level
+let t_level = t_ramp + 151.4e-9
 meas tran y1c find y1 at=$&t_level
 meas tran x1c find x1 at=$&t_level
 meas tran y2c find y2 at=$&t_level
 meas tran x2c find x2 at=$&t_level
-let t_level = t_ramp + 512e-9
+let t_level = t_ramp + 183.7e-9
 meas tran y1d find y1 at=$&t_level
 meas tran x1d find x1 at=$&t_level
 meas tran y2d find y2 at=$&t_level
 meas tran x2d find x2 at=$&t_level
+meas tran margin_d0 find headroom0 at=$&t_level
+meas tran margin_d1 find headroom1 at=$&t_level
+meas tran margin_d2 find headroom2 at=$&t_level
+meas tran margin_d3 find headroom3 at=$&t_level
+meas tran margin_d4 find headroom4 at=$&t_level
+meas tran margin_d5 find headroom5 at=$&t_level
+meas tran margin_d6 find headroom6 at=$&t_level
+meas tran margin_d7 find headroom7 at=$&t_level
+
 let gain1p = abs((y1b - y1a)/(x1b - x1a))
 let gain1n = abs((y1d - y1c)/(x1d - x1c))
 let gain2p = abs((y2b - y2a)/(x2b - x2a))
@@ -348,14 +422,34 @@ let gain = (gain1 + gain2)/2 - abs(gain1 - gain2)/2
 * FIGURES
 let gain_db = 20*log10(gain)
 let settling_ns = 1e9*((settling1 + settling2)/2 + abs(settling1 - settling2)/2)
-let offset_mv = 1e3*x1z
+* The zero level lands within a few millivolts of zero, so its input is moved to zero along
+* the slope between the two 0.25 V levels.
+let offset_mv = 1e3*(x1z - y1z*(x1a - x1c)/(y1a - y1c))
+let margin = margin_b0
+let margin = (margin + margin_b1)/2 - abs(margin - margin_b1)/2
+let margin = (margin + margin_b2)/2 - abs(margin - margin_b2)/2
+let margin = (margin + margin_b3)/2 - abs(margin - margin_b3)/2
+let margin = (margin + margin_b4)/2 - abs(margin - margin_b4)/2
+let margin = (margin + margin_b5)/2 - abs(margin - margin_b5)/2
+let margin = (margin + margin_b6)/2 - abs(margin - margin_b6)/2
+let margin = (margin + margin_b7)/2 - abs(margin - margin_b7)/2
+let margin = (margin + margin_d0)/2 - abs(margin - margin_d0)/2
+let margin = (margin + margin_d1)/2 - abs(margin - margin_d1)/2
+let margin = (margin + margin_d2)/2 - abs(margin - margin_d2)/2
+let margin = (margin + margin_d3)/2 - abs(margin - margin_d3)/2
+let margin = (margin + margin_d4)/2 - abs(margin - margin_d4)/2
+let margin = (margin + margin_d5)/2 - abs(margin - margin_d5)/2
+let margin = (margin + margin_d6)/2 - abs(margin - margin_d6)/2
+let margin = (margin + margin_d7)/2 - abs(margin - margin_d7)/2
+let cascode_margin_mv = 1e3*margin
 echo gain_db = $&gain_db
 echo settling_ns = $&settling_ns
 echo pm_differential_deg = $&const.pm_differential_deg
 echo pm_common_deg = $&const.pm_common_deg
 echo offset_mv = $&offset_mv
+echo cascode_margin_mv = $&cascode_margin_mv
 echo diagnostics: gains $&gain1p $&gain1n $&gain2p $&gain2n levels $&y1a $&y1b $&y1c $&y1d settling $&settling1 $&settling2
-echo diagnostics: margins dm $&ac2.phase_dm1 $&ac8.phase_dm2 cm $&ac4.phase_cm1 $&ac6.phase_cm2
+echo diagnostics: margins dm $&ac2.phase_dm1 $&ac4.phase_dm2 cm $&ac2.phase_cm1 $&ac2.phase_cm2
 rusage
 .endc
 
