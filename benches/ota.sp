@@ -345,6 +345,8 @@ let y1 = v(r1p) - v(r1n)
 let y2 = v(r2p) - v(r2n)
 let x1 = v(xr1.vgp) - v(xr1.vgn)
 let x2 = v(xr2.vgp) - v(xr2.vgn)
+let common1 = (v(r1p) + v(r1n))/2
+let common2 = (v(r2p) + v(r2n))/2
 let phase2 = v(p2) - v(p2b)
 
 * Settling of the 0.4 V step at the start of the frozen P2, against the value 38 ns later
@@ -376,6 +378,14 @@ meas tran y1a find y1 at=$&t_level
 meas tran x1a find x1 at=$&t_level
 meas tran y2a find y2 at=$&t_level
 meas tran x2a find x2 at=$&t_level
+meas tran margin_a0 find headroom0 at=$&t_level
+meas tran margin_a1 find headroom1 at=$&t_level
+meas tran margin_a2 find headroom2 at=$&t_level
+meas tran margin_a3 find headroom3 at=$&t_level
+meas tran margin_a4 find headroom4 at=$&t_level
+meas tran margin_a5 find headroom5 at=$&t_level
+meas tran margin_a6 find headroom6 at=$&t_level
+meas tran margin_a7 find headroom7 at=$&t_level
 let t_level = t_ramp + 60.2e-9
 meas tran y1b find y1 at=$&t_level
 meas tran x1b find x1 at=$&t_level
@@ -392,11 +402,21 @@ meas tran margin_b7 find headroom7 at=$&t_level
 let t_level = t_ramp + 109.1e-9
 meas tran x1z find x1 at=$&t_level
 meas tran y1z find y1 at=$&t_level
+meas tran common1z find common1 at=$&t_level
+meas tran common2z find common2 at=$&t_level
 let t_level = t_ramp + 151.4e-9
 meas tran y1c find y1 at=$&t_level
 meas tran x1c find x1 at=$&t_level
 meas tran y2c find y2 at=$&t_level
 meas tran x2c find x2 at=$&t_level
+meas tran margin_c0 find headroom0 at=$&t_level
+meas tran margin_c1 find headroom1 at=$&t_level
+meas tran margin_c2 find headroom2 at=$&t_level
+meas tran margin_c3 find headroom3 at=$&t_level
+meas tran margin_c4 find headroom4 at=$&t_level
+meas tran margin_c5 find headroom5 at=$&t_level
+meas tran margin_c6 find headroom6 at=$&t_level
+meas tran margin_c7 find headroom7 at=$&t_level
 let t_level = t_ramp + 183.7e-9
 meas tran y1d find y1 at=$&t_level
 meas tran x1d find x1 at=$&t_level
@@ -425,22 +445,38 @@ let settling_ns = 1e9*((settling1 + settling2)/2 + abs(settling1 - settling2)/2)
 * The zero level lands within a few millivolts of zero, so its input is moved to zero along
 * the slope between the two 0.25 V levels.
 let offset_mv = 1e3*(x1z - y1z*(x1a - x1c)/(y1a - y1c))
-let margin = margin_b0
-let margin = (margin + margin_b1)/2 - abs(margin - margin_b1)/2
-let margin = (margin + margin_b2)/2 - abs(margin - margin_b2)/2
-let margin = (margin + margin_b3)/2 - abs(margin - margin_b3)/2
-let margin = (margin + margin_b4)/2 - abs(margin - margin_b4)/2
-let margin = (margin + margin_b5)/2 - abs(margin - margin_b5)/2
-let margin = (margin + margin_b6)/2 - abs(margin - margin_b6)/2
-let margin = (margin + margin_b7)/2 - abs(margin - margin_b7)/2
-let margin = (margin + margin_d0)/2 - abs(margin - margin_d0)/2
-let margin = (margin + margin_d1)/2 - abs(margin - margin_d1)/2
-let margin = (margin + margin_d2)/2 - abs(margin - margin_d2)/2
-let margin = (margin + margin_d3)/2 - abs(margin - margin_d3)/2
-let margin = (margin + margin_d4)/2 - abs(margin - margin_d4)/2
-let margin = (margin + margin_d5)/2 - abs(margin - margin_d5)/2
-let margin = (margin + margin_d6)/2 - abs(margin - margin_d6)/2
-let margin = (margin + margin_d7)/2 - abs(margin - margin_d7)/2
+* Headroom at +0.3 V and -0.3 V, midway between the levels on either side
+let margin = (margin_a0 + margin_b0)/2
+let next = (margin_a1 + margin_b1)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a2 + margin_b2)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a3 + margin_b3)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a4 + margin_b4)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a5 + margin_b5)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a6 + margin_b6)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_a7 + margin_b7)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c0 + margin_d0)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c1 + margin_d1)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c2 + margin_d2)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c3 + margin_d3)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c4 + margin_d4)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c5 + margin_d5)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c6 + margin_d6)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
+let next = (margin_c7 + margin_d7)/2
+let margin = (margin + next)/2 - abs(margin - next)/2
 let cascode_margin_mv = 1e3*margin
 echo gain_db = $&gain_db
 echo settling_ns = $&settling_ns
@@ -449,6 +485,7 @@ echo pm_common_deg = $&const.pm_common_deg
 echo offset_mv = $&offset_mv
 echo cascode_margin_mv = $&cascode_margin_mv
 echo diagnostics: gains $&gain1p $&gain1n $&gain2p $&gain2n levels $&y1a $&y1b $&y1c $&y1d settling $&settling1 $&settling2
+echo diagnostics: output common mode $&common1z $&common2z
 echo diagnostics: margins dm $&ac2.phase_dm1 $&ac4.phase_dm2 cm $&ac2.phase_cm1 $&ac2.phase_cm2
 rusage
 .endc

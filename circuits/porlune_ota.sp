@@ -8,7 +8,7 @@ XMBS vbp vbp vbp_shift vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.
 XMBP vbp_source vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMBPK vbp vbpc vbp_source vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ copies the top cascode's drop
 XMBN3 vbpc ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ top pair shares 0.33 V at ss 1.08 V
+XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u  $ splits the top pair's headroom evenly at ss_hot and +0.3 V
 
 * COMMON-MODE REFERENCE
 * A one-sixth copy of one half: half the tail and one top branch into a fixed and a
@@ -17,7 +17,7 @@ XMRT cmref vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u 
 XMRS cmref_source vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMRC cmref vbpc cmref_source vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMRF cmref ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMRK cmref cmref vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMRK cmref cmref vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sits high by the charge that the CMFB switches leave
 
 * INPUT PAIR
 XMT tail vbp vdd vdd sg13_lv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u  $ 240 uA
@@ -31,8 +31,8 @@ XMCP foldp cmfb vss vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.8
 XMCN foldn cmfb vss vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 XMNCP outp boostp foldp vss sg13_lv_nmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u  $ low density keeps 0.45 V outputs saturated
 XMNCN outn boostn foldn vss sg13_lv_nmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMPCP outp vbpc top_sourcep vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMPCN outn vbpc top_sourcen vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+XMPCP outp vbpc top_sourcep vdd sg13_lv_pmos w=480u l=0.3u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u  $ low density for a low saturation voltage
+XMPCN outn vbpc top_sourcen vdd sg13_lv_pmos w=480u l=0.3u ng=48 as=94.2p ad=91.2p ps=518.84u pd=498.24u
 XMPSP top_sourcep vbp vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u  $ 120 uA, half the tail for slewing
 XMPSN top_sourcen vbp vdd vdd sg13_lv_pmos w=180u l=0.5u ng=18 as=37.2p ad=34.2p ps=207.4u pd=186.8u
 
