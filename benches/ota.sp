@@ -153,6 +153,20 @@ vservo_on servo_on 0 pwl(0 0 {tramp+0n} 0 {tramp+0.3n} 1 {tramp+11.63n} 1 {tramp
 bpulse1 xr1.vgn xr1.vgp i='2.45p * v(rate) + 30u * v(servo_on) * tanh(16 * (v(target) - v(r1p) + v(r1n)))'
 bpulse2 xr2.vgn xr2.vgp i='0.253p * v(rate) + 10u * v(servo_on) * tanh(5 * (v(target) - v(r2p) + v(r2n)))'
 
+* SETTLING TIME GRID
+* Breakpoints every 0.5 ns for 25 ns from the step hold the time step there. Without them the
+* loose tolerances below read settling 0.7 ns short at tt.
+vgrid grid 0 pwl(0 0 {5*th+0n} 0 {5*th+0.5n} 0 {5*th+1n} 0 {5*th+1.5n} 0 {5*th+2n} 0
++ {5*th+2.5n} 0 {5*th+3n} 0 {5*th+3.5n} 0 {5*th+4n} 0 {5*th+4.5n} 0 {5*th+5n} 0
++ {5*th+5.5n} 0 {5*th+6n} 0 {5*th+6.5n} 0 {5*th+7n} 0 {5*th+7.5n} 0 {5*th+8n} 0
++ {5*th+8.5n} 0 {5*th+9n} 0 {5*th+9.5n} 0 {5*th+10n} 0 {5*th+10.5n} 0 {5*th+11n} 0
++ {5*th+11.5n} 0 {5*th+12n} 0 {5*th+12.5n} 0 {5*th+13n} 0 {5*th+13.5n} 0 {5*th+14n} 0
++ {5*th+14.5n} 0 {5*th+15n} 0 {5*th+15.5n} 0 {5*th+16n} 0 {5*th+16.5n} 0 {5*th+17n} 0
++ {5*th+17.5n} 0 {5*th+18n} 0 {5*th+18.5n} 0 {5*th+19n} 0 {5*th+19.5n} 0 {5*th+20n} 0
++ {5*th+20.5n} 0 {5*th+21n} 0 {5*th+21.5n} 0 {5*th+22n} 0 {5*th+22.5n} 0 {5*th+23n} 0
++ {5*th+23.5n} 0 {5*th+24n} 0 {5*th+24.5n} 0 {5*th+25n} 0)
+rgrid grid 0 1k
+
 * LOOP BREAKS FOR THE AC ANALYSES
 * Both loops are measured by Tian's method: a series voltage and a shunt current injection at
 * one cut, combined as in Middlebrook's double injection. It stays exact with capacitance on
@@ -315,10 +329,11 @@ meas ac phase_dm2 find loop_deg when loop_db=0 fall=last
 alter @iprobe2p[acmag] = 0
 alter @iprobe2n[acmag] = 0
 
-let pm_dm1 = 180 + ac2.phase_dm1
-let pm_dm2 = 180 + ac4.phase_dm2
-let pm_cm1 = 180 + ac2.phase_cm1
-let pm_cm2 = 180 + ac2.phase_cm2
+* A phase that the sweep has carried past +180 degrees is brought back by one turn.
+let pm_dm1 = 180 + ac2.phase_dm1 - 360*(ac2.phase_dm1 gt 0)
+let pm_dm2 = 180 + ac4.phase_dm2 - 360*(ac4.phase_dm2 gt 0)
+let pm_cm1 = 180 + ac2.phase_cm1 - 360*(ac2.phase_cm1 gt 0)
+let pm_cm2 = 180 + ac2.phase_cm2 - 360*(ac2.phase_cm2 gt 0)
 let pm_differential_deg = (pm_dm1 + pm_dm2)/2 - abs(pm_dm1 - pm_dm2)/2
 let pm_common_deg = (pm_cm1 + pm_cm2)/2 - abs(pm_cm1 - pm_cm2)/2
 setplot const
@@ -337,8 +352,8 @@ alter rdc1c 1e15
 alter rdc2p 1e15
 alter rdc2n 1e15
 alter rdc2c 1e15
-* These tolerances take 1346 time steps against 4225 with the global ones. At tt they read
-* settling 0.22 ns shorter and the gain 0.01 dB lower than with reltol=1e-4 and trtol=7.
+* Against reltol=1e-4 and trtol=7 at tt, these tolerances and the grid above read settling
+* 0.14 ns longer and the gain within 0.01 dB, in half the time.
 option reltol=1e-3 trtol=40
 tran 1n 350n
 let y1 = v(r1p) - v(r1n)
