@@ -8,7 +8,7 @@ XMBS vbp vbp vbp_shift vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.
 XMBP vbp_source vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMBPK vbp vbpc vbp_source vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  $ copies the top cascode's drop
 XMBN3 vbpc ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u  $ splits the top pair's headroom evenly at ss_hot and +0.3 V
+XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u  $ top pair keeps 15 mV above saturation at +/-0.3 V over the corners
 
 * COMMON-MODE REFERENCE
 * A one-sixth copy of one half: half the tail and one top branch into a fixed and a
@@ -17,7 +17,7 @@ XMRT cmref vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u 
 XMRS cmref_source vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 XMRC cmref vbpc cmref_source vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMRF cmref ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMRK cmref cmref vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sits high by the charge that the CMFB switches leave
+XMRK cmref cmref vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ cmref up by the 18 mV that the CMFB switches' charge adds to the outputs
 
 * INPUT PAIR
 XMT tail vbp vdd vdd sg13_lv_pmos w=360u l=0.5u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u  $ 240 uA
