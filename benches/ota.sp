@@ -376,7 +376,8 @@ meas tran t_settle2 when band2=0.8e-3 fall=last
 let settling1 = t_settle1 - t_step
 let settling2 = t_settle2 - t_step
 
-* Drain-source voltage above saturation of each top cascode and top source
+* Drain-source voltage above saturation of each top cascode and top source. Device names
+* hold in schematics only, so the first resonator's lines must go when it is extracted.
 let headroom0 = @n.xr1.xota.xmpcp.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpcp.nsg13_lv_pmos[vdss]
 let headroom1 = @n.xr1.xota.xmpcn.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpcn.nsg13_lv_pmos[vdss]
 let headroom2 = @n.xr1.xota.xmpsp.nsg13_lv_pmos[vds] - @n.xr1.xota.xmpsp.nsg13_lv_pmos[vdss]
