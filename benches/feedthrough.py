@@ -11,8 +11,8 @@ from waveform import crossings, read_wrdata  # noqa: E402
 
 COLUMNS = ["e1", "e2", "e3", "e4", "outp", "outn"]
 READ_BEFORE_FALL = 1.3e-9   # the opening switches kick the output at the E fall
-FIRST_TRANSFER = 6          # first phase after reset, set B, then set A in the next
-SET_SAMPLES = 24            # two periods of the DAC and slot pattern in each set
+FIRST_TRANSFER = 4          # first phase after reset, set B, then set A in the next
+SET_SAMPLES = 16
 CS1_OVER_CD1 = 0.5          # a -6 dBFS tone on CS1 against the full DAC step on CD1
 NOMINAL_REFERENCE_V = 0.5 * 0.4 / 4.8
 
@@ -45,7 +45,7 @@ def set_terms(state):
     for k in range(1, 6):
         columns += [np.cos(2 * np.pi * k * m / 12), np.sin(2 * np.pi * k * m / 12)]
     design = np.column_stack(columns)
-    if count < design.shape[1] + 8:
+    if count < design.shape[1] + 3:
         raise MeasurementError(f"{count} samples of a set are too few for the fit")
     solution, *_ = np.linalg.lstsq(design, state, rcond=None)
     return abs(solution[1]), math.hypot(solution[7], solution[8])

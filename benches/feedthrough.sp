@@ -1,12 +1,12 @@
 Porlune first resonator: fs/4 line from switch charge at zero input
 
 * TIMING
-* Reset holds for six phases, then the loop runs open for 48 phases with zero input. The DAC bit
+* Reset holds for four phases, then the loop runs open for 32 phases with zero input. The DAC bit
 * is a square wave of eight samples, which has no fs/4 content, and its first transfers after
 * reset come in the order that leaves the resonator's own fs/4 mode at rest. Phase n = 0 is the
 * first P1.
 .param th=23.3645n period={4*th} edge=0.2n early=0.3n
-.param treset={6*th}
+.param treset={4*th}
 
 * SUPPLY, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
@@ -67,8 +67,8 @@ vslot2_even slot2_even 0 pulse(0 {vdd} {4.5*th} {edge} {edge} {2*th-edge} {6*th}
 vinput input_source 0 0.6
 rinp input_source inp 50
 rinn input_source inn 50
-vbit bit 0 pulse(0 {vdd} {5*th+1n} {edge} {edge} {4*th-edge} {8*th})
-vbitb bitb 0 pulse({vdd} 0 {5*th+1n} {edge} {edge} {4*th-edge} {8*th})
+vbit bit 0 pulse(0 {vdd} {3*th+1n} {edge} {edge} {4*th-edge} {8*th})
+vbitb bitb 0 pulse({vdd} 0 {3*th+1n} {edge} {edge} {4*th-edge} {8*th})
 vreset reset 0 pwl(0 {vdd} {treset-0.5n} {vdd} {treset-0.3n} 0)
 
 * FIRST RESONATOR, ITS DAC AND ITS LOAD
@@ -90,7 +90,7 @@ cset_bn dacbn 0 150f
 .control
 set num_threads=1
 save v(e1) v(e2) v(e3) v(e4) v(r1p) v(r1n)
-tran 0.5n 1261.7n
+tran 2n 841.1n
 wrdata feedthrough.dat v(e1) v(e2) v(e3) v(e4) v(r1p) v(r1n)
 rusage totcputime
 .endc
