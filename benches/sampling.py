@@ -21,15 +21,16 @@ RECORD = 64
 TONE_BIN = 17
 PRODUCT_BIN = RECORD // 4 - 3 * (TONE_BIN - RECORD // 4)
 INPUT_PEAK_V = 0.5
-HOLD_DELAY = 3e-9          # after the early phase falls, both plates float
+SAMPLE_LEVEL = 0.9         # of vdd: the input switch starts to open, the top plate already has
 TRACK_SETTLE = 4e-9        # the step from VCM to the input at the start of a track
 TRACK_END = 0.5e-9         # before the E fall, where the top plate lets go
 SLOTS = 3
 SIDES = ("p", "n")
-BOOT_NODES = ("gate", "high", "low", "pgate", "upper", "mid")
-COLUMNS = ["e1", "e2", "e3", "e4", "inp", "inn"]
+BOOT_NODES = ("gate", "high", "low", "pgate", "upper", "mid", "foot")
+CD1_OVER_CS1 = 2.0
+COLUMNS = ["e1", "e2", "e3", "e4", "inp", "inn", "dac0p", "dac0n", "dac1p", "dac1n", "dac2p", "dac2n"]
 for _slot in range(SLOTS):
-    COLUMNS += [f"sample{_slot}", f"sample{_slot}_b"]
+    COLUMNS += [f"sample{_slot}", f"sample{_slot}_b", f"late{_slot}_b"]
     for _side in SIDES:
         COLUMNS += [f"slot{_slot}{_side}_top", f"slot{_slot}{_side}_bottom"]
         COLUMNS += [f"boot{_slot}{_side}_{_node}" for _node in BOOT_NODES]
@@ -51,7 +52,8 @@ def bootstrap_devices(slot, side):
         "J": (boot + "pgate", boot + "gate", boot + "low", "vss"),
         "P": (boot + "gate", boot + "high", boot + "upper", "vss"),
         "Q": (boot + "upper", "vdd", boot + "mid", "vss"),
-        "D": (boot + "mid", sample_b, "vss", "vss"),
+        "D": (boot + "mid", f"late{slot}_b", boot + "foot", "vss"),
+        "Y": (boot + "foot", sample_b, "vss", "vss"),
     }
 
 
@@ -64,17 +66,42 @@ def early_falls(waves, vdd):
 
 
 def held(waves, slot, instants):
-    """Differential voltage held across one slot's CS1."""
+    """Differential sample held on one slot's top plate, in volts of input.
+
+    CS1 and CD1 share the top plate, so once the input switch lets go its charge moves both
+    bottom plates, and the voltage across CS1 alone is no longer the sample. The top plate's
+    charge is. The DAC plates are shorted while the slot samples, so CD1 adds to it only what
+    the short has not yet settled.
+    """
     values = 0
     for side, sign in (("p", 1), ("n", -1)):
-        across = waves[f"slot{slot}{side}_bottom"] - waves[f"slot{slot}{side}_top"]
-        values = values + sign * np.interp(instants, waves["time"], across)
+        top = waves[f"slot{slot}{side}_top"]
+        charge = (waves[f"slot{slot}{side}_bottom"] - top) + CD1_OVER_CS1 * (waves[f"dac{slot}{side}"] - top)
+        values = values + sign * np.interp(instants, waves["time"], charge)
     return values
 
 
-def third_order(waves, falls):
-    """Product against the tone, from the last 64 samples of the tone part, slot n mod 3 for phase n."""
-    samples = np.array([held(waves, phase % SLOTS, falls[phase] + HOLD_DELAY) for phase in range(TONE_PHASES)])
+def sample_instants(waves, falls, vdd):
+    """Where each phase's sample line starts to fall, slot n mod 3 for phase n.
+
+    The top plate has been released by then, and what the input switch does later moves both
+    plates without changing the top plate's charge.
+    """
+    instants = []
+    for phase in range(TONE_PHASES):
+        line = waves[f"sample{phase % SLOTS}"]
+        edges = crossings(waves["time"], line, SAMPLE_LEVEL * vdd, -1)
+        edges = edges[np.abs(edges - falls[phase]) < 2e-9]
+        if edges.size != 1:
+            raise MeasurementError(f"phase {phase}: {edges.size} falls of its sample line near its E fall")
+        instants.append(edges[0])
+    return np.array(instants)
+
+
+def third_order(waves, falls, vdd):
+    """Product against the tone, from the last 64 samples of the tone part."""
+    instants = sample_instants(waves, falls, vdd)
+    samples = np.array([held(waves, phase % SLOTS, instants[phase]) for phase in range(TONE_PHASES)])
     record = samples[-RECORD:]
     tone = dft_amplitude(record, TONE_BIN / RECORD)
     if abs(tone / INPUT_PEAK_V - 1) > 0.1:
@@ -129,7 +156,7 @@ def figures(waves, vdd):
         raise MeasurementError(f"{falls.size} phases, {TONE_PHASES + SWEEP_PHASES} needed")
     channel, bulk = bootstrap_stress(waves, vdd)
     return {
-        "third_order_dbc": third_order(waves, falls),
+        "third_order_dbc": third_order(waves, falls, vdd),
         "ron_cs1_ps": 1e12 * ron_times_cs1(waves, falls),
         "bootstrap_max_v": channel,
         "bootstrap_bulk_max_v": bulk,

@@ -6,16 +6,22 @@
 XOTA vdd vss vgp vgn outp outn vcm ibias enable odd even oddb evenb porlune_ota
 
 * EARLY SET LINES
-XMearly_odd_pa early_odd_stack e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMearly_odd_pb early_odd_b e3 early_odd_stack vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMearly_odd_na early_odd_b e1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMearly_odd_nb early_odd_b e3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* These gates and the release gates time every sample. Their pull-ups hold both stacking orders,
+* because a stack position that differs between odd and even phases skews the two sample grids.
+XMearly_odd_b_pa early_odd_b_stack1 e1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_odd_b_pb early_odd_b e3 early_odd_b_stack1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_odd_b_pc early_odd_b_stack2 e3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_odd_b_pd early_odd_b e1 early_odd_b_stack2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_odd_b_na early_odd_b e1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMearly_odd_b_nb early_odd_b e3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMearly_odd_p early_odd early_odd_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMearly_odd_n early_odd early_odd_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMearly_even_pa early_even_stack e2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMearly_even_pb early_even_b e4 early_even_stack vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMearly_even_na early_even_b e2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMearly_even_nb early_even_b e4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMearly_even_b_pa early_even_b_stack1 e2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_even_b_pb early_even_b e4 early_even_b_stack1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_even_b_pc early_even_b_stack2 e4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_even_b_pd early_even_b e2 early_even_b_stack2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMearly_even_b_na early_even_b e2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMearly_even_b_nb early_even_b e4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMearly_even_p early_even early_even_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMearly_even_n early_even early_even_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
@@ -23,39 +29,46 @@ XMearly_even_n early_even early_even_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as
 * Each set meets each virtual ground through one switch that serves both of its phases, and the
 * straight and crossed steering sits behind it. The charge that the shared switch leaves in the
 * loop is then the same in both phases of a set, so its mismatch has no fs/4 pattern.
+* The steering opens on P, after the hub has let go, and leaves part of its charge on the hub.
+* The hub is returned to VCMI while the other set works, so that share is dropped instead of
+* reaching the loop in the set's next phase.
 XMVGAP hub_ap early_even vgp vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ low Ron at VCMI, opens first
 XMVGAN hub_an early_even vgn vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTAPS hub_ap p2 cf_ap_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ in series with the shared switch
-XMSTANS hub_an p2 cf_an_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTAPX hub_ap p4 cf_an_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTANX hub_an p4 cf_ap_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMSTAPS hub_ap p2 cf_ap_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ small, its charge mismatch sets the fs/4 line
+XMSTANS hub_an p2 cf_an_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSTAPX hub_ap p4 cf_an_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSTANX hub_an p4 cf_ap_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHRAP hub_ap odd vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHRAN hub_an odd vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMVGBP hub_bp early_odd vgp vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ low Ron at VCMI, opens first
 XMVGBN hub_bn early_odd vgn vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTBPS hub_bp p1 cf_bp_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ in series with the shared switch
-XMSTBNS hub_bn p1 cf_bn_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTBPX hub_bp p3 cf_bn_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMSTBNX hub_bn p3 cf_bp_top vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMSTBPS hub_bp p1 cf_bp_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ small, its charge mismatch sets the fs/4 line
+XMSTBNS hub_bn p1 cf_bn_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSTBPX hub_bp p3 cf_bn_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSTBNX hub_bn p3 cf_bp_top vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHRBP hub_bp even vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMHRBN hub_bn even vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT SWITCH TIMING
 * The output switches open two gates after their P line falls, once the steering behind the shared
 * switch is off. Opened together, their charge moved the floating feedback capacitor while the
 * steering still tied it to the hub, and the hub kept a share of the state that is not negated.
-XMP1_LATE_B_p p1_late_b p1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP1_LATE_B_n p1_late_b p1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP1_LATE_p p1_late p1_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP1_LATE_n p1_late p1_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP2_LATE_B_p p2_late_b p2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2_LATE_B_n p2_late_b p2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP2_LATE_p p2_late p2_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2_LATE_n p2_late p2_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP3_LATE_B_p p3_late_b p3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP3_LATE_B_n p3_late_b p3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP3_LATE_p p3_late p3_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP3_LATE_n p3_late p3_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP4_LATE_B_p p4_late_b p4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP4_LATE_B_n p4_late_b p4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP4_LATE_p p4_late p4_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP4_LATE_n p4_late p4_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp1_late_b_p p1_late_b p1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp1_late_b_n p1_late_b p1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp1_late_p p1_late p1_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp1_late_n p1_late p1_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp2_late_b_p p2_late_b p2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp2_late_b_n p2_late_b p2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp2_late_p p2_late p2_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp2_late_n p2_late p2_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp3_late_b_p p3_late_b p3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp3_late_b_n p3_late_b p3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp3_late_p p3_late p3_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp3_late_n p3_late p3_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp4_late_b_p p4_late_b p4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp4_late_b_n p4_late_b p4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp4_late_p p4_late p4_late_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMp4_late_n p4_late p4_late_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SET A FEEDBACK CAPACITORS
 XCFAP_01 cf_ap_top cf_ap_bottom cap_cmim w=11.55u l=11.55u    $ CF1 = 24 units of 0.2 pF
@@ -82,10 +95,10 @@ XCFAP_21 cf_ap_top cf_ap_bottom cap_cmim w=11.55u l=11.55u
 XCFAP_22 cf_ap_top cf_ap_bottom cap_cmim w=11.55u l=11.55u
 XCFAP_23 cf_ap_top cf_ap_bottom cap_cmim w=11.55u l=11.55u
 XCFAP_24 cf_ap_top cf_ap_bottom cap_cmim w=11.55u l=11.55u
-XMGAPSN cf_ap_bottom p2_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u  $ Ron against CF1 in series with the load
-XMGAPSP cf_ap_bottom p2_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGAPXN cf_ap_bottom p4_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGAPXP cf_ap_bottom p4_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XMGAPSN cf_ap_bottom p2_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  $ Ron against CF1 in series with the load
+XMGAPSP cf_ap_bottom p2_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGAPXN cf_ap_bottom p4_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGAPXP cf_ap_bottom p4_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XCFAN_01 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
 XCFAN_02 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
 XCFAN_03 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
@@ -110,10 +123,10 @@ XCFAN_21 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
 XCFAN_22 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
 XCFAN_23 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
 XCFAN_24 cf_an_top cf_an_bottom cap_cmim w=11.55u l=11.55u
-XMGANSN cf_an_bottom p2_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGANSP cf_an_bottom p2_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGANXN cf_an_bottom p4_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGANXP cf_an_bottom p4_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XMGANSN cf_an_bottom p2_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGANSP cf_an_bottom p2_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGANXN cf_an_bottom p4_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGANXP cf_an_bottom p4_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * SET B FEEDBACK CAPACITORS
 XCFBP_01 cf_bp_top cf_bp_bottom cap_cmim w=11.55u l=11.55u
@@ -140,10 +153,10 @@ XCFBP_21 cf_bp_top cf_bp_bottom cap_cmim w=11.55u l=11.55u
 XCFBP_22 cf_bp_top cf_bp_bottom cap_cmim w=11.55u l=11.55u
 XCFBP_23 cf_bp_top cf_bp_bottom cap_cmim w=11.55u l=11.55u
 XCFBP_24 cf_bp_top cf_bp_bottom cap_cmim w=11.55u l=11.55u
-XMGBPSN cf_bp_bottom p1_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBPSP cf_bp_bottom p1_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBPXN cf_bp_bottom p3_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBPXP cf_bp_bottom p3_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XMGBPSN cf_bp_bottom p1_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBPSP cf_bp_bottom p1_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBPXN cf_bp_bottom p3_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBPXP cf_bp_bottom p3_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XCFBN_01 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
 XCFBN_02 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
 XCFBN_03 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
@@ -168,88 +181,107 @@ XCFBN_21 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
 XCFBN_22 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
 XCFBN_23 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
 XCFBN_24 cf_bn_top cf_bn_bottom cap_cmim w=11.55u l=11.55u
-XMGBNSN cf_bn_bottom p1_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBNSP cf_bn_bottom p1_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBNXN cf_bn_bottom p3_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
-XMGBNXP cf_bn_bottom p3_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=10.88p ad=6.08p ps=66.72u pd=33.52u
+XMGBNSN cf_bn_bottom p1_late outp vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBNSP cf_bn_bottom p1_late_b outp vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBNXN cf_bn_bottom p3_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+XMGBNXP cf_bn_bottom p3_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * SLOT DRIVERS
 * Slot s samples while sample{s} is high, transfers while sample of slot s-1 is high, and floats
 * in between. Each enable only gates a line of the other parity, so every edge is a common line's.
-XMSAMPLE0_pa sample0_up slot0_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE0_pb sample0_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE0_pc sample0_b slot0_even sample0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE0_pd sample0_b even sample0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE0_na sample0_b slot0_odd sample0_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE0_nb sample0_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE0_nc sample0_b slot0_even sample0_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE0_nd sample0_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE0_p sample0 sample0_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSAMPLE0_n sample0 sample0_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE0_pa release0_up slot0_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE0_pb release0_up early_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE0_pc release0_b slot0_even release0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE0_pd release0_b early_even release0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE0_na release0_b slot0_odd release0_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE0_nb release0_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE0_nc release0_b slot0_even release0_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE0_nd release0_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE0_p release0 release0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE0_n release0 release0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE0_B_p late0_b sample0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE0_B_n late0_b sample0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE0_p late0 late0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE0_n late0 late0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample0_pa sample0_up slot0_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample0_pb sample0_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample0_pc sample0_b slot0_even sample0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample0_pd sample0_b even sample0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample0_na sample0_b slot0_odd sample0_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample0_nb sample0_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample0_nc sample0_b slot0_even sample0_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample0_nd sample0_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample0_p sample0 sample0_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsample0_n sample0 sample0_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease0_pa release0_up1 slot0_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pb release0_up1 early_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pc release0_b slot0_even release0_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pd release0_b early_even release0_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pe release0_up2 slot0_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pf release0_up2 early_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_pg release0_b slot0_odd release0_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_ph release0_b early_odd release0_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_na release0_b slot0_odd release0_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_nb release0_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_nc release0_b slot0_even release0_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_nd release0_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease0_p release0 release0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease0_n release0 release0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate0_b_p late0_b sample0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate0_b_n late0_b sample0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate0_p late0 late0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate0_n late0 late0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XMSAMPLE1_pa sample1_up slot1_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE1_pb sample1_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE1_pc sample1_b slot1_even sample1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE1_pd sample1_b even sample1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE1_na sample1_b slot1_odd sample1_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE1_nb sample1_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE1_nc sample1_b slot1_even sample1_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE1_nd sample1_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE1_p sample1 sample1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSAMPLE1_n sample1 sample1_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE1_pa release1_up slot1_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE1_pb release1_up early_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE1_pc release1_b slot1_even release1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE1_pd release1_b early_even release1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE1_na release1_b slot1_odd release1_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE1_nb release1_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE1_nc release1_b slot1_even release1_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE1_nd release1_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE1_p release1 release1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE1_n release1 release1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE1_B_p late1_b sample1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE1_B_n late1_b sample1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE1_p late1 late1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE1_n late1 late1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample1_pa sample1_up slot1_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample1_pb sample1_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample1_pc sample1_b slot1_even sample1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample1_pd sample1_b even sample1_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample1_na sample1_b slot1_odd sample1_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample1_nb sample1_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample1_nc sample1_b slot1_even sample1_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample1_nd sample1_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample1_p sample1 sample1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsample1_n sample1 sample1_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease1_pa release1_up1 slot1_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pb release1_up1 early_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pc release1_b slot1_even release1_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pd release1_b early_even release1_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pe release1_up2 slot1_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pf release1_up2 early_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_pg release1_b slot1_odd release1_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_ph release1_b early_odd release1_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_na release1_b slot1_odd release1_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_nb release1_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_nc release1_b slot1_even release1_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_nd release1_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease1_p release1 release1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease1_n release1 release1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate1_b_p late1_b sample1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate1_b_n late1_b sample1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate1_p late1 late1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate1_n late1 late1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XMSAMPLE2_pa sample2_up slot2_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE2_pb sample2_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE2_pc sample2_b slot2_even sample2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE2_pd sample2_b even sample2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSAMPLE2_na sample2_b slot2_odd sample2_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE2_nb sample2_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE2_nc sample2_b slot2_even sample2_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE2_nd sample2_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSAMPLE2_p sample2 sample2_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMSAMPLE2_n sample2 sample2_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE2_pa release2_up slot2_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE2_pb release2_up early_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE2_pc release2_b slot2_even release2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE2_pd release2_b early_even release2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRELEASE2_na release2_b slot2_odd release2_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE2_nb release2_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE2_nc release2_b slot2_even release2_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE2_nd release2_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRELEASE2_p release2 release2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRELEASE2_n release2 release2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE2_B_p late2_b sample2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE2_B_n late2_b sample2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLATE2_p late2 late2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLATE2_n late2 late2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample2_pa sample2_up slot2_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample2_pb sample2_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample2_pc sample2_b slot2_even sample2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample2_pd sample2_b even sample2_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMsample2_na sample2_b slot2_odd sample2_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample2_nb sample2_ab odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample2_nc sample2_b slot2_even sample2_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample2_nd sample2_cd even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsample2_p sample2 sample2_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMsample2_n sample2 sample2_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease2_pa release2_up1 slot2_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pb release2_up1 early_odd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pc release2_b slot2_even release2_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pd release2_b early_even release2_up1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pe release2_up2 slot2_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pf release2_up2 early_even vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_pg release2_b slot2_odd release2_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_ph release2_b early_odd release2_up2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_na release2_b slot2_odd release2_ab vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_nb release2_ab early_odd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_nc release2_b slot2_even release2_cd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_nd release2_cd early_even vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrelease2_p release2 release2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrelease2_n release2 release2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate2_b_p late2_b sample2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate2_b_n late2_b sample2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMlate2_p late2 late2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlate2_n late2 late2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INPUT SLOTS
+* Each input switch is bootstrapped: its gate rides vdd above the input, and the PMOS wells that
+* see the boosted plate sit on it. The gate pull-down is a cascode pair whose upper gate rides the
+* boosted plate, so neither device holds more than the input swing from drain to source. The
+* pull-down conducts only while both the sample line and its late copy are low, so it never meets
+* the capacitor on the gate. With one of the two it pulled the capacitor's low plate to -0.37 V.
 
 * SLOT 0
 XCS0P_01 slot0p_top slot0p_bottom cap_cmim w=11.55u l=11.55u    $ CS1 = 2 units
@@ -268,8 +300,10 @@ XMK0P boot0p_pgate sample0 boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ0P boot0p_pgate boot0p_gate boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP0P boot0p_gate boot0p_high boot0p_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ gate rides the boosted plate
 XMQ0P boot0p_upper vdd boot0p_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD0P boot0p_mid sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB0P boot0p_high boot0p_low cap_cmim w=11.55u l=11.55u
+XMD0P boot0p_mid late0_b boot0p_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ on only once the capacitor has let go of the gate
+XMY0P boot0p_foot sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ off before the capacitor reaches the gate
+XCB0P_1 boot0p_high boot0p_low cap_cmim w=11.55u l=11.55u    $ 0.4 pF keeps 0.95 x vdd on the gate
+XCB0P_2 boot0p_high boot0p_low cap_cmim w=11.55u l=11.55u
 XMT0P slot0p_top release0 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ samples at the E fall
 XMX0P slot0p_top sample2 vgp vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ carries CS1 and CD1
 XMV0PN slot0p_bottom late2 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ moves after the top plate has reached the virtual ground
@@ -290,8 +324,10 @@ XMK0N boot0n_pgate sample0 boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ0N boot0n_pgate boot0n_gate boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP0N boot0n_gate boot0n_high boot0n_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQ0N boot0n_upper vdd boot0n_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD0N boot0n_mid sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB0N boot0n_high boot0n_low cap_cmim w=11.55u l=11.55u
+XMD0N boot0n_mid late0_b boot0n_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMY0N boot0n_foot sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB0N_1 boot0n_high boot0n_low cap_cmim w=11.55u l=11.55u
+XCB0N_2 boot0n_high boot0n_low cap_cmim w=11.55u l=11.55u
 XMT0N slot0n_top release0 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMX0N slot0n_top sample2 vgn vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMV0NN slot0n_bottom late2 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -314,8 +350,10 @@ XMK1P boot1p_pgate sample1 boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ1P boot1p_pgate boot1p_gate boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1P boot1p_gate boot1p_high boot1p_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQ1P boot1p_upper vdd boot1p_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD1P boot1p_mid sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB1P boot1p_high boot1p_low cap_cmim w=11.55u l=11.55u
+XMD1P boot1p_mid late1_b boot1p_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMY1P boot1p_foot sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB1P_1 boot1p_high boot1p_low cap_cmim w=11.55u l=11.55u
+XCB1P_2 boot1p_high boot1p_low cap_cmim w=11.55u l=11.55u
 XMT1P slot1p_top release1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMX1P slot1p_top sample0 vgp vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMV1PN slot1p_bottom late0 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -336,8 +374,10 @@ XMK1N boot1n_pgate sample1 boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ1N boot1n_pgate boot1n_gate boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1N boot1n_gate boot1n_high boot1n_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQ1N boot1n_upper vdd boot1n_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD1N boot1n_mid sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB1N boot1n_high boot1n_low cap_cmim w=11.55u l=11.55u
+XMD1N boot1n_mid late1_b boot1n_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMY1N boot1n_foot sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB1N_1 boot1n_high boot1n_low cap_cmim w=11.55u l=11.55u
+XCB1N_2 boot1n_high boot1n_low cap_cmim w=11.55u l=11.55u
 XMT1N slot1n_top release1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMX1N slot1n_top sample0 vgn vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMV1NN slot1n_bottom late0 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -360,8 +400,10 @@ XMK2P boot2p_pgate sample2 boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ2P boot2p_pgate boot2p_gate boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2P boot2p_gate boot2p_high boot2p_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQ2P boot2p_upper vdd boot2p_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2P boot2p_mid sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB2P boot2p_high boot2p_low cap_cmim w=11.55u l=11.55u
+XMD2P boot2p_mid late2_b boot2p_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMY2P boot2p_foot sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB2P_1 boot2p_high boot2p_low cap_cmim w=11.55u l=11.55u
+XCB2P_2 boot2p_high boot2p_low cap_cmim w=11.55u l=11.55u
 XMT2P slot2p_top release2 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMX2P slot2p_top sample1 vgp vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMV2PN slot2p_bottom late1 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
@@ -382,8 +424,10 @@ XMK2N boot2n_pgate sample2 boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34
 XMJ2N boot2n_pgate boot2n_gate boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2N boot2n_gate boot2n_high boot2n_upper vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMQ2N boot2n_upper vdd boot2n_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD2N boot2n_mid sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCB2N boot2n_high boot2n_low cap_cmim w=11.55u l=11.55u
+XMD2N boot2n_mid late2_b boot2n_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMY2N boot2n_foot sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCB2N_1 boot2n_high boot2n_low cap_cmim w=11.55u l=11.55u
+XCB2N_2 boot2n_high boot2n_low cap_cmim w=11.55u l=11.55u
 XMT2N slot2n_top release2 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMX2N slot2n_top sample1 vgn vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMV2NN slot2n_bottom late1 vcm vss sg13_lv_nmos w=12u l=0.3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
