@@ -30,7 +30,7 @@ BOOT_NODES = ("gate", "high", "low", "pgate", "upper", "mid", "foot")
 CD1_OVER_CS1 = 2.0
 COLUMNS = ["e1", "e2", "e3", "e4", "inp", "inn", "dac0p", "dac0n", "dac1p", "dac1n", "dac2p", "dac2n"]
 for _slot in range(SLOTS):
-    COLUMNS += [f"sample{_slot}", f"sample{_slot}_b", f"late{_slot}_b"]
+    COLUMNS += [f"sample{_slot}", f"sample{_slot}_b", f"late{_slot}_b", f"hold{_slot}_b"]
     for _side in SIDES:
         COLUMNS += [f"slot{_slot}{_side}_top", f"slot{_slot}{_side}_bottom"]
         COLUMNS += [f"boot{_slot}{_side}_{_node}" for _node in BOOT_NODES]
@@ -46,7 +46,7 @@ def bootstrap_devices(slot, side):
         "F": (boot + "low", boot + "gate", pin, "vss"),
         "H": (boot + "gate", boot + "pgate", boot + "high", boot + "high"),
         "C": (boot + "high", boot + "gate", "vdd", boot + "high"),
-        "L": (boot + "low", sample_b, "vss", "vss"),
+        "L": (boot + "low", f"hold{slot}_b", "vss", "vss"),
         "U": (boot + "pgate", sample, "vdd", "vdd"),
         "K": (boot + "pgate", sample, boot + "low", "vss"),
         "J": (boot + "pgate", boot + "gate", boot + "low", "vss"),

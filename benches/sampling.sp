@@ -97,21 +97,21 @@ cset_bn dacbn 0 150f
 
 .control
 set num_threads=1
-save v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(xr1.sample0) v(xr1.sample0_b) v(xr1.late0_b) v(xr1.slot0p_top)
+save v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(xr1.sample0) v(xr1.sample0_b) v(xr1.late0_b) v(xr1.hold0_b) v(xr1.slot0p_top)
 + v(xr1.slot0p_bottom) v(xr1.boot0p_gate) v(xr1.boot0p_high) v(xr1.boot0p_low)
 + v(xr1.boot0p_pgate) v(xr1.boot0p_upper) v(xr1.boot0p_mid) v(xr1.boot0p_foot) v(xr1.slot0n_top)
 + v(xr1.slot0n_bottom) v(xr1.boot0n_gate) v(xr1.boot0n_high) v(xr1.boot0n_low)
-+ v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.boot0n_foot) v(xr1.sample1) v(xr1.sample1_b) v(xr1.late1_b)
++ v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.boot0n_foot) v(xr1.sample1) v(xr1.sample1_b) v(xr1.late1_b) v(xr1.hold1_b)
 + v(xr1.slot1p_top) v(xr1.slot1p_bottom) v(xr1.boot1p_gate) v(xr1.boot1p_high) v(xr1.boot1p_low)
 + v(xr1.boot1p_pgate) v(xr1.boot1p_upper) v(xr1.boot1p_mid) v(xr1.boot1p_foot) v(xr1.slot1n_top)
 + v(xr1.slot1n_bottom) v(xr1.boot1n_gate) v(xr1.boot1n_high) v(xr1.boot1n_low)
-+ v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.boot1n_foot) v(xr1.sample2) v(xr1.sample2_b) v(xr1.late2_b)
++ v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.boot1n_foot) v(xr1.sample2) v(xr1.sample2_b) v(xr1.late2_b) v(xr1.hold2_b)
 + v(xr1.slot2p_top) v(xr1.slot2p_bottom) v(xr1.boot2p_gate) v(xr1.boot2p_high) v(xr1.boot2p_low)
 + v(xr1.boot2p_pgate) v(xr1.boot2p_upper) v(xr1.boot2p_mid) v(xr1.boot2p_foot) v(xr1.slot2n_top)
 + v(xr1.slot2n_bottom) v(xr1.boot2n_gate) v(xr1.boot2n_high) v(xr1.boot2n_low)
 + v(xr1.boot2n_pgate) v(xr1.boot2n_upper) v(xr1.boot2n_mid) v(xr1.boot2n_foot)
 tran 0.5n 2009.3n
-wrdata sampling.dat v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(xr1.sample0) v(xr1.sample0_b) v(xr1.late0_b) v(xr1.slot0p_top) v(xr1.slot0p_bottom) v(xr1.boot0p_gate) v(xr1.boot0p_high) v(xr1.boot0p_low) v(xr1.boot0p_pgate) v(xr1.boot0p_upper) v(xr1.boot0p_mid) v(xr1.boot0p_foot) v(xr1.slot0n_top) v(xr1.slot0n_bottom) v(xr1.boot0n_gate) v(xr1.boot0n_high) v(xr1.boot0n_low) v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.boot0n_foot) v(xr1.sample1) v(xr1.sample1_b) v(xr1.late1_b) v(xr1.slot1p_top) v(xr1.slot1p_bottom) v(xr1.boot1p_gate) v(xr1.boot1p_high) v(xr1.boot1p_low) v(xr1.boot1p_pgate) v(xr1.boot1p_upper) v(xr1.boot1p_mid) v(xr1.boot1p_foot) v(xr1.slot1n_top) v(xr1.slot1n_bottom) v(xr1.boot1n_gate) v(xr1.boot1n_high) v(xr1.boot1n_low) v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.boot1n_foot) v(xr1.sample2) v(xr1.sample2_b) v(xr1.late2_b) v(xr1.slot2p_top) v(xr1.slot2p_bottom) v(xr1.boot2p_gate) v(xr1.boot2p_high) v(xr1.boot2p_low) v(xr1.boot2p_pgate) v(xr1.boot2p_upper) v(xr1.boot2p_mid) v(xr1.boot2p_foot) v(xr1.slot2n_top) v(xr1.slot2n_bottom) v(xr1.boot2n_gate) v(xr1.boot2n_high) v(xr1.boot2n_low) v(xr1.boot2n_pgate) v(xr1.boot2n_upper) v(xr1.boot2n_mid) v(xr1.boot2n_foot)
+wrdata sampling.dat v(e1) v(e2) v(e3) v(e4) v(inp) v(inn) v(dac0p) v(dac0n) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(xr1.sample0) v(xr1.sample0_b) v(xr1.late0_b) v(xr1.hold0_b) v(xr1.slot0p_top) v(xr1.slot0p_bottom) v(xr1.boot0p_gate) v(xr1.boot0p_high) v(xr1.boot0p_low) v(xr1.boot0p_pgate) v(xr1.boot0p_upper) v(xr1.boot0p_mid) v(xr1.boot0p_foot) v(xr1.slot0n_top) v(xr1.slot0n_bottom) v(xr1.boot0n_gate) v(xr1.boot0n_high) v(xr1.boot0n_low) v(xr1.boot0n_pgate) v(xr1.boot0n_upper) v(xr1.boot0n_mid) v(xr1.boot0n_foot) v(xr1.sample1) v(xr1.sample1_b) v(xr1.late1_b) v(xr1.hold1_b) v(xr1.slot1p_top) v(xr1.slot1p_bottom) v(xr1.boot1p_gate) v(xr1.boot1p_high) v(xr1.boot1p_low) v(xr1.boot1p_pgate) v(xr1.boot1p_upper) v(xr1.boot1p_mid) v(xr1.boot1p_foot) v(xr1.slot1n_top) v(xr1.slot1n_bottom) v(xr1.boot1n_gate) v(xr1.boot1n_high) v(xr1.boot1n_low) v(xr1.boot1n_pgate) v(xr1.boot1n_upper) v(xr1.boot1n_mid) v(xr1.boot1n_foot) v(xr1.sample2) v(xr1.sample2_b) v(xr1.late2_b) v(xr1.hold2_b) v(xr1.slot2p_top) v(xr1.slot2p_bottom) v(xr1.boot2p_gate) v(xr1.boot2p_high) v(xr1.boot2p_low) v(xr1.boot2p_pgate) v(xr1.boot2p_upper) v(xr1.boot2p_mid) v(xr1.boot2p_foot) v(xr1.slot2n_top) v(xr1.slot2n_bottom) v(xr1.boot2n_gate) v(xr1.boot2n_high) v(xr1.boot2n_low) v(xr1.boot2n_pgate) v(xr1.boot2n_upper) v(xr1.boot2n_mid) v(xr1.boot2n_foot)
 rusage totcputime
 .endc
 

@@ -217,6 +217,8 @@ XMlate0_b_p late0_b sample0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1
 XMlate0_b_n late0_b sample0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlate0_p late0 late0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlate0_n late0 late0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold0_b_p hold0_b late0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold0_b_n hold0_b late0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMsample1_pa sample1_up slot1_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsample1_pb sample1_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -246,6 +248,8 @@ XMlate1_b_p late1_b sample1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1
 XMlate1_b_n late1_b sample1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlate1_p late1 late1_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlate1_n late1 late1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold1_b_p hold1_b late1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold1_b_n hold1_b late1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 XMsample2_pa sample2_up slot2_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsample2_pb sample2_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -275,13 +279,16 @@ XMlate2_b_p late2_b sample2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1
 XMlate2_b_n late2_b sample2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMlate2_p late2 late2_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlate2_n late2 late2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold2_b_p hold2_b late2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMhold2_b_n hold2_b late2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT SLOTS
 * Each input switch is bootstrapped: its gate rides vdd above the input, and the PMOS wells that
 * see the boosted plate sit on it. The gate pull-down is a cascode pair whose upper gate rides the
 * boosted plate, so neither device holds more than the input swing from drain to source. The
-* pull-down conducts only while both the sample line and its late copy are low, so it never meets
-* the capacitor on the gate. With one of the two it pulled the capacitor's low plate to -0.37 V.
+* pull-down conducts only while the inverted sample line and its late copy are both high, so it
+* never meets the capacitor on the gate. The low plate is held at ground until the capacitor has
+* reached the gate, since a floating low plate follows that charge sharing below ground.
 
 * SLOT 0
 XCS0P_01 slot0p_top slot0p_bottom cap_cmim w=11.55u l=11.55u    $ CS1 = 2 units
@@ -294,7 +301,7 @@ XMS0P slot0p_bottom boot0p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF0P boot0p_low boot0p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH0P boot0p_gate boot0p_pgate boot0p_high boot0p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC0P boot0p_high boot0p_gate vdd boot0p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML0P boot0p_low sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML0P boot0p_low hold0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds the low plate until the input switch's copy takes it
 XMU0P boot0p_pgate sample0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK0P boot0p_pgate sample0 boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ0P boot0p_pgate boot0p_gate boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -318,7 +325,7 @@ XMS0N slot0n_bottom boot0n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF0N boot0n_low boot0n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH0N boot0n_gate boot0n_pgate boot0n_high boot0n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC0N boot0n_high boot0n_gate vdd boot0n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML0N boot0n_low sample0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML0N boot0n_low hold0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU0N boot0n_pgate sample0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK0N boot0n_pgate sample0 boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ0N boot0n_pgate boot0n_gate boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -344,7 +351,7 @@ XMS1P slot1p_bottom boot1p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF1P boot1p_low boot1p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH1P boot1p_gate boot1p_pgate boot1p_high boot1p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1P boot1p_high boot1p_gate vdd boot1p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1P boot1p_low sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1P boot1p_low hold1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU1P boot1p_pgate sample1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1P boot1p_pgate sample1 boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ1P boot1p_pgate boot1p_gate boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -368,7 +375,7 @@ XMS1N slot1n_bottom boot1n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF1N boot1n_low boot1n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH1N boot1n_gate boot1n_pgate boot1n_high boot1n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1N boot1n_high boot1n_gate vdd boot1n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1N boot1n_low sample1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1N boot1n_low hold1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU1N boot1n_pgate sample1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1N boot1n_pgate sample1 boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ1N boot1n_pgate boot1n_gate boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -394,7 +401,7 @@ XMS2P slot2p_bottom boot2p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF2P boot2p_low boot2p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH2P boot2p_gate boot2p_pgate boot2p_high boot2p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2P boot2p_high boot2p_gate vdd boot2p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2P boot2p_low sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2P boot2p_low hold2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU2P boot2p_pgate sample2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2P boot2p_pgate sample2 boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ2P boot2p_pgate boot2p_gate boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -418,7 +425,7 @@ XMS2N slot2n_bottom boot2n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF2N boot2n_low boot2n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH2N boot2n_gate boot2n_pgate boot2n_high boot2n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2N boot2n_high boot2n_gate vdd boot2n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2N boot2n_low sample2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2N boot2n_low hold2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMU2N boot2n_pgate sample2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2N boot2n_pgate sample2 boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ2N boot2n_pgate boot2n_gate boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
