@@ -1,10 +1,10 @@
 Porlune first resonator: fs/4 line from switch charge at zero input
 
 * TIMING
-* Reset holds for four phases, then the loop runs open for 32 phases with zero input. The DAC bit
-* is a square wave of eight samples, which has no fs/4 content, and its first transfers after
-* reset come in the order that leaves the resonator's own fs/4 mode at rest. Phase n = 0 is the
-* first P1.
+* Reset holds for four phases, then the resonator runs without the comparator for 32 phases with
+* zero input. The DAC bit is a square wave of eight samples, which has no fs/4 content, and its
+* first transfers after reset come in the order that leaves the resonator's own fs/4 mode at rest.
+* Phase n = 0 is the first P1.
 .param th=23.3645n period={4*th} edge=0.2n early=0.3n
 .param treset={4*th}
 
@@ -63,7 +63,7 @@ vslot2_even slot2_even 0 pulse(0 {vdd} {4.5*th} {edge} {edge} {2*th-edge} {6*th}
 
 * INPUT, BIT AND RESET
 * The bit of sample n arrives 1 ns into phase n + 1, as from the comparator. It is one for n mod 8
-* from 4 to 7.
+* from 2 to 5.
 vinput input_source 0 0.6
 rinp input_source inp 50
 rinn input_source inn 50
@@ -85,6 +85,8 @@ cset_an dacan 0 150f
 cset_bp dacbp 0 150f
 cset_bn dacbn 0 150f
 
+* The trapezoidal rule at reltol 1e-3 keeps a run near 100 s of CPU with the nominal line near
+* -92 dBc. At 3e-3 the numerics alone read -80 dBc.
 .options rshunt=1e10 method=trap reltol=1e-3
 
 .control

@@ -1,8 +1,4 @@
-"""Input sampling of the first resonator, from what benches/sampling.sp writes.
-
-Prints the third-order product of a -6 dBFS tone, the largest Ron x CS1 over the full-scale
-sweep, and the largest voltages across the bootstrap devices.
-"""
+"""Input sampling of the first resonator, from what benches/sampling.sp writes."""
 import os
 import sys
 
