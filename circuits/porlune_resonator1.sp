@@ -187,8 +187,9 @@ XMGBNXN cf_bn_bottom p3_late outn vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad
 XMGBNXP cf_bn_bottom p3_late_b outn vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * SLOT DRIVERS
-* Slot s samples while sample{s} is high, transfers while sample of slot s-1 is high, and floats
-* in between. Each enable only gates a line of the other parity, so every edge is a common line's.
+* A slot samples while its sample line is high, transfers while the previous slot's is high, and
+* floats in between. Each enable only gates a line of the other parity, so every edge is a common
+* line's.
 XMsample0_pa sample0_up slot0_odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsample0_pb sample0_up odd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsample0_pc sample0_b slot0_even sample0_up vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
