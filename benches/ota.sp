@@ -74,6 +74,29 @@ eodd odd 0 vol='v(p1) + v(p3)'
 eeven even 0 vol='v(p2) + v(p4) - {vdd} * v(ac_even)'
 eoddb oddb 0 vol='{vdd} - v(odd)'
 eevenb evenb 0 vol='{vdd} - v(even)'
+* SLOT ENABLES
+* Slot n mod 3 samples in phase n, and each enable changes in the middle of the phases of the
+* other parity on either side, as from the phase generator. Slot 0 odd and slot 1 even start
+* high, as the cleared counter leaves them. From tfreeze on, slot 2 of the frozen P2 stays on.
+vslot0_oddx slot0_oddx 0 pulse({vdd} 0 {1.5*th} {edge} {edge} {4*th-edge} {6*th})
+vslot1_evenx slot1_evenx 0 pulse({vdd} 0 {2.5*th} {edge} {edge} {4*th-edge} {6*th})
+vslot2_oddx slot2_oddx 0 pulse(0 {vdd} {1.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot0_evenx slot0_evenx 0 pulse(0 {vdd} {2.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot1_oddx slot1_oddx 0 pulse(0 {vdd} {3.5*th} {edge} {edge} {2*th-edge} {6*th})
+vslot2_evenx slot2_evenx 0 pulse(0 {vdd} {4.5*th} {edge} {edge} {2*th-edge} {6*th})
+eslot0_odd slot0_odd 0 vol='v(slot0_oddx) * (1 - v(freeze)/{vdd})'
+eslot1_odd slot1_odd 0 vol='v(slot1_oddx) * (1 - v(freeze)/{vdd})'
+eslot2_odd slot2_odd 0 vol='v(slot2_oddx) * (1 - v(freeze)/{vdd})'
+eslot0_even slot0_even 0 vol='v(slot0_evenx) * (1 - v(freeze)/{vdd})'
+eslot1_even slot1_even 0 vol='v(slot1_evenx) * (1 - v(freeze)/{vdd})'
+eslot2_even slot2_even 0 vol='max(v(slot2_evenx), v(freeze))'
+cslot0_odd slot0_odd 0 30f    $ top cell's wiring
+cslot1_odd slot1_odd 0 30f
+cslot2_odd slot2_odd 0 30f
+cslot0_even slot0_even 0 30f
+cslot1_even slot1_even 0 30f
+cslot2_even slot2_even 0 30f
+
 * The DAC keeps the real even line in the AC states, so its set A plates stay shorted as in P2.
 eeven_dac even_dac 0 vol='v(p2) + v(p4)'
 eevenb_dac evenb_dac 0 vol='{vdd} - v(even_dac)'
@@ -113,16 +136,23 @@ cwire_bitb bitb 0 10f
 
 * DAC
 xdac vdd 0 bit bitb vrefp vrefn vcm p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r2 e3 e4 e1b e2br2 e3b e4b
-+ odd even_dac oddb evenb_dac
-+ dacap dacan dacbp dacbn porlune_dac
-cwire_dacap dacap 0 40f    $ top cell's wiring
-cwire_dacan dacan 0 40f
-cwire_dacbp dacbp 0 40f
-cwire_dacbn dacbn 0 40f
++ odd even_dac oddb evenb_dac slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ dac0p dac0n dac1p dac1n dac2p dac2n dacap dacan dacbp dacbn porlune_dac
+cwire_dac0p dac0p 0 30f    $ top cell's wiring
+cwire_dac0n dac0n 0 30f
+cwire_dac1p dac1p 0 30f
+cwire_dac1n dac1n 0 30f
+cwire_dac2p dac2p 0 30f
+cwire_dac2n dac2n 0 30f
+cwire_dacap dacap 0 20f
+cwire_dacan dacan 0 20f
+cwire_dacbp dacbp 0 20f
+cwire_dacbn dacbn 0 20f
 
 * RESONATORS
-xr1 vdd 0 inp inn r1p r1n dacap dacan dacbp dacbn vcm vcmi ibias1 reset vdd
-+ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r1 e3 e4 e1b e2br1 e3b e4b odd even oddb evenb porlune_resonator1
+xr1 vdd 0 inp inn r1p r1n dac0p dac0n dac1p dac1n dac2p dac2n vcm vcmi ibias1 reset vdd
++ p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r1 e3 e4 e1b e2br1 e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd porlune_resonator1
 xr2 vdd 0 r1p r1n r2p r2n dacap dacan dacbp dacbn vcm vcmi ibias2 reset vdd
 + p1 p2 p3 p4 p1b p2b p3b p4b e1 e2r2 e3 e4 e1b e2br2 e3b e4b odd even oddb evenb porlune_resonator2
 cload_p r2p 0 35f    $ comparator input pair and the top cell's wiring
@@ -179,8 +209,15 @@ rgrid grid 0 1k
 * only in the AC state) closes the path through the probe.
 * Common-mode loop: odd and even are held low, which disconnects both CMFB capacitor sets, and
 * a copy of one set's connection (the OTA's switches and capacitor) closes it through the probe.
-xmcut1p xr1.cf_ap_top cut1 cut1p 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmcut1n xr1.cf_an_top cut1 cut1n 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmcut1p xr1.hub_ap cut1 cut1p 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmcut1n xr1.hub_an cut1 cut1n 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Holding even low also turns off R1's slot drivers, so a copy of the transferring slot (its
+* switch and its CS1 and CD1 on one top plate) stands on each virtual ground in the AC states.
+eacslot acslot 0 vol='{vdd} * v(ac_even)'
+xmslot1p xr1.vgp acslot slot1p_top 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmslot1n xr1.vgn acslot slot1n_top 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcslot1p slot1p_top vcm cap_cmim w=28.29u l=28.29u    $ 1.2 pF
+xcslot1n slot1n_top vcm cap_cmim w=28.29u l=28.29u
 vprobe1p xr1.vgp cut1p dc 0 ac 0
 vprobe1n xr1.vgn cut1n dc 0 ac 0
 iprobe1p 0 cut1p dc 0 ac 0

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by reading and arithmetic, with
 difference-equation runs of the loop and no circuit simulation. A second reading of the plan against
-the specification added cases R1 to R4. Each fault below names the test or run that covers it now.
+the specification added cases R1 to R4. After the first cut landed, its netlists were read and its
+short benches run, and that second round added DR9 to DR17, of which DR9 and DR10 are R1 and R3 with
+the fix that was built. Each fault below names the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +125,76 @@ the specification added cases R1 to R4. Each fault below names the test or run t
        the run step.
      - the power-up sequence goes into the Icarus reset test of the sequencer bench (not built)
      - fixed in the logic and the datasheet, test listed
+   * - DR9
+     - Each of R1's input and DAC capacitors served only even or only odd samples. With the kit's
+       capacitor sigma the image at fs/2 - fin is -63 dBc at the worst of 30 parts, inside the
+       channel, and SNDR falls to about 63 dB.
+     - high
+     - Three slots a side in R1, each a CS1 and a CD1 on one top plate, sample n in slot n mod 3,
+       with its own switches and drivers. Capacitor mismatch then repeats every three samples and
+       its images fall at fin +/- fs/3.
+     - tests/test_capacitor_schedule.py: the sets schedule reads -62.5 dBc and the slot schedule
+       below -85 dBc at the worst of 30 parts; the model bench's row at the worst of 30 samples is
+       not built
+     - STATUS_DR9
+   * - DR10
+     - P1 to P4 repeat at fs/4, so switch charge at R1's virtual ground with a period-four pattern
+       is an input at the channel centre. MOS mismatch gave 0.14 to 0.38 fC, -63 to -54 dBc.
+     - high
+     - Slot switches and drivers rotate with the slots. Each set meets each virtual ground through
+       one switch shared by both of its phases, with the straight and crossed steering behind it.
+       Budget -76 dBc at the worst of 30 samples.
+     - feedthrough bench (quarter_line_dbc, 30 mismatch samples at tt)
+     - STATUS_DR10
+   * - DR11
+     - Slot lines driven by a counter had only the 0.5 ns non-overlap gap to change.
+     - high
+     - Each slot has an even and an odd enable, changed only during phases of the other parity.
+     - phases bench (enable_margin_ns, enable_hold_ns, slot_errors), modulator bench
+       (dac_bit_errors counts each slot latch and the slot order)
+     - STATUS_DR11
+   * - DR12
+     - The slot schedule puts CD1 at VCM while sampling and at the reference on transfer, the
+       reverse of the set DAC. With the set DAC's polarity the feedback turns positive.
+     - medium
+     - The slot DAC steps the positive plate from VCM to VREFP for a bit of one, against the
+       input's step from vin to VCM.
+     - comparator bench (dac_sign_errors, both resonators)
+     - STATUS_DR12
+   * - DR13
+     - The plan's SNDR estimate summed its terms wrongly and took quantization from the median
+       part. At the worst of 30 parts it is 70.5 dB, and 69.8 dB at the worst tone placement.
+     - high
+     - The estimate is restated at the worst of 30 parts. The fs/4 line and the DAC folding are
+       where margin must be won.
+     - model bench at every corner and its row at the worst of 30 samples (model not built)
+     - not built, listed
+   * - DR14
+     - The ota bench drove the DAC plates from ideal sources. In the macro the plates are shorted
+       through switches near threshold, and R1 then settles more slowly.
+     - medium
+     - A block bench drives a block through the block that drives it in the macro.
+     - ota bench, its DAC plates from porlune_dac (settling_ns at every corner)
+     - STATUS_DR14
+   * - DR15
+     - The cascode in each bootstrap's pull-down saw 1.35 to 1.37 V at ss_cold and full scale.
+     - medium
+     - No bootstrap device sees more than 1.32 V across any two terminals at any corner.
+     - sampling bench (bootstrap_max_v at every corner)
+     - STATUS_DR15
+   * - DR16
+     - The whole-modulator numerics missed 1 mV decisions, stopped at ss_cold on a floating stack
+       node of the phase generator, and with numerics that decide correctly the run took about
+       50 min a corner.
+     - high
+     - One set of numerics for the modulator and comparator benches, shown to decide 1 mV at every
+       corner. No node of the phase generator floats.
+     - comparator bench (decision_errors), phases bench (rail_excursion_mv), CPU time printed by CI
+     - STATUS_DR16
+   * - DR17
+     - The feedback switches open on the same early fall that strobes the comparator, and the gap
+       including the complement lines was 0.43 ns at ff_hot.
+     - low
+     - Non-overlap is measured on both lines of every switch's gate pair.
+     - phases bench (nonoverlap_ns)
+     - STATUS_DR17
