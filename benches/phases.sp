@@ -93,8 +93,8 @@ save i(vdd) v(clock) v(enable) v(xphases.awake) v(xphases.clock_high) v(xphases.
 + v(xphases.slot1_even_hold) v(xphases.slot1_even_x) v(xphases.slot1_odd_hold)
 + v(xphases.slot1_odd_x) v(xphases.slot2_even_hold) v(xphases.slot2_even_x)
 + v(xphases.slot2_odd_hold) v(xphases.slot2_odd_x) v(xphases.stop) v(xphases.stop_hold)
-+ v(xphases.tick) v(xphases.tick_a_stack1) v(xphases.tick_a_stack2) v(xphases.tick_b_stack1)
-+ v(xphases.tick_b_stack2) v(xphases.trip) v(clock_gated) v(p1) v(p2) v(p3) v(p4) v(p1b) v(p2b)
++ v(xphases.tick) v(xphases.tick_a_stack) v(xphases.tick_b_stack) v(xphases.tick_run)
++ v(xphases.trip) v(clock_gated) v(p1) v(p2) v(p3) v(p4) v(p1b) v(p2b)
 + v(p3b) v(p4b) v(e1) v(e2) v(e3) v(e4) v(e1b) v(e2b) v(e3b) v(e4b) v(odd) v(even) v(oddb)
 + v(evenb) v(slot0_even) v(slot0_odd) v(slot1_even) v(slot1_odd) v(slot2_even) v(slot2_odd)
 tran 1n 0.66u
@@ -344,8 +344,7 @@ foreach node xphases.awake xphases.clock_high xphases.clock_low xphases.count_a
 + xphases.slot0_even_x xphases.slot0_odd_hold xphases.slot0_odd_x xphases.slot1_even_hold
 + xphases.slot1_even_x xphases.slot1_odd_hold xphases.slot1_odd_x xphases.slot2_even_hold
 + xphases.slot2_even_x xphases.slot2_odd_hold xphases.slot2_odd_x xphases.stop xphases.stop_hold
-+ xphases.tick xphases.tick_a_stack1 xphases.tick_a_stack2 xphases.tick_b_stack1
-+ xphases.tick_b_stack2 xphases.trip clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b
++ xphases.tick xphases.tick_a_stack xphases.tick_b_stack xphases.tick_run xphases.trip clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b
 + e3b e4b odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
   let above = vecmax(v($node)) - supply
   let below = -vecmin(v($node))

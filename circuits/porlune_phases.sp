@@ -22,8 +22,10 @@ XMreceive_n receive_n coupled receive_foot vss sg13_lv_nmos w=3u l=0.6u as=1.02p
 XMreceive_foot receive_foot awake vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMreceive_park receive_n awake vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds receive_n while coupled follows CLOCK
 * In power-down coupled is tied to CLOCK, so the coupling capacitor carries no swing and coupled
-* stays inside the rails. trip follows through the resistor and needs no park.
+* stays inside the rails. trip follows through the resistor and needs no park. The clamp passes
+* both levels, so coupled leaves it at either clock level without being pushed past a rail.
 XMclamp coupled power_down clock vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long for low leakage into coupled
+XMclamp_p coupled awake clock vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMreceived_p received receive_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMreceived_n received receive_n vss vss sg13_lv_nmos w=1.53u l=0.13u as=0.5202p ad=0.5202p ps=3.74u pd=3.74u
 
@@ -52,8 +54,9 @@ XMgated_p clock_gated late_end vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.6
 XMgated_n clock_gated late_end vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * EDGE PULSE
-* rise_n and fall_n go low from an edge until the delayed level catches up. The two halves of
-* tick swap their stack order, so both edges see the same gate. tick stays high while stopped.
+* rise_n and fall_n go low from an edge until the delayed level catches up. The two branches of
+* tick swap their stack order, so both edges see the same gate. tick stays high while stopped,
+* and run sits above both branches, so each branch node always has a path to vss or to tick_run.
 XMrise_pa rise_n clock_high vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrise_pb rise_n late_end vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrise_na rise_n clock_high rise_stack vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,50 +67,49 @@ XMfall_na fall_n clock_low fall_stack vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=
 XMfall_nb fall_stack late_high vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtick_a_pa tick rise_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMtick_a_pb tick fall_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMtick_a_pc tick run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtick_a_na tick rise_n tick_a_stack1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtick_a_nb tick_a_stack1 fall_n tick_a_stack2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtick_a_nc tick_a_stack2 run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtick_b_pa tick fall_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMtick_b_pb tick rise_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMtick_b_pc tick run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtick_b_na tick fall_n tick_b_stack1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtick_b_nb tick_b_stack1 rise_n tick_b_stack2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtick_b_nc tick_b_stack2 run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtick_hold tick run vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtick_run tick run tick_run vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+XMtick_run_keep tick_run run_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds the branch tops while stopped
+XMtick_a_na tick_run rise_n tick_a_stack vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtick_a_nb tick_a_stack fall_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtick_b_na tick_run fall_n tick_b_stack vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMtick_b_nb tick_b_stack rise_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * RUN LATCHES
 * enable changes just after rising edges, so it is taken in the low half. run then changes only
 * inside an edge pulse: it rises in a rising-edge pulse, so the first phase is a whole P1, and
 * falls in whichever pulse comes first.
-XMstop_pass_n stop_hold late_low enable vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMstop_pass_p stop_hold late_high enable vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMstop_x_p stop stop_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMstop_x_n stop stop_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstop_pass_n stop_hold late_low enable vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstop_pass_p stop_hold late_high enable vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMstop_x_p stop stop_hold vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMstop_x_n stop stop_hold vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMstop_keep_p stop_hold stop vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMstop_keep_n stop_hold stop vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XMrun_pa run_stack_p stop vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sets run inside one edge pulse
 XMrun_pb run_hold rise_n run_stack_p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfall_balance vdd fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches the load of run_pb on rise_n
-XMrun_na run_hold tick run_stack_n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_na run_hold tick run_stack_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrun_park run_hold power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMrun_keep_p run_hold run_n vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak
 XMrun_keep_n run_hold run_n vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrun_n_p run_n run_hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrun_n_n run_n run_hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrun_p run run_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrun_n run run_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_n_p run_n run_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrun_n_n run_n run_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrun_p run run_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMrun_n run run_n vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ holds run against tick through the run switch
 
 * HALF-RATE COUNT
 * count_b is taken during odd phases and count_a during even ones, so each is steady while the
 * lines that it selects are high. count_a is cleared while stopped, which makes the first phase P1.
 * Every latch here passes its data through a transmission gate and holds it with a weak inverter,
 * so it has no stack node to float.
-XMcount_b_pass_n count_b_hold odd count_a_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_b_pass_p count_b_hold oddb count_a_n vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_b_x_p count_b_x count_b_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMcount_b_x_n count_b_x count_b_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_b_pass_n count_b_hold odd count_a_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_b_pass_p count_b_hold oddb count_a_n vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcount_b_x_p count_b_x count_b_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_b_x_n count_b_x count_b_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcount_b_keep_p count_b_hold count_b_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_b_keep_n count_b_hold count_b_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_b_p count_b count_b_x vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the gates of the P stacks
@@ -115,10 +117,10 @@ XMcount_b_n count_b count_b_x vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68
 XMcount_b_n_p count_b_n count_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcount_b_n_n count_b_n count_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XMcount_a_pass_n count_a_hold even count_b vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMcount_a_pass_p count_a_hold evenb count_b vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcount_a_x_p count_a_x count_a_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMcount_a_x_n count_a_x count_a_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_a_pass_n count_a_hold even count_b vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcount_a_pass_p count_a_hold evenb count_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcount_a_x_p count_a_x count_a_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcount_a_x_n count_a_x count_a_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcount_a_keep_p count_a_hold count_a_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_a_keep_n count_a_hold count_a_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcount_a_p count_a count_a_x vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the gates of the P stacks
@@ -130,55 +132,55 @@ XMcount_clear count_a_hold run_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p a
 * SLOT COUNTER
 * A ring of six latches carries one slot from rank to rank. The even enables are taken during odd
 * phases and the odd enables during even ones, each from the previous slot of the other rank.
-XMslot0_even_pass_n slot0_even_hold odd slot2_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot0_even_pass_p slot0_even_hold oddb slot2_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot0_even_x_p slot0_even_x slot0_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot0_even_x_n slot0_even_x slot0_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_even_pass_n slot0_even_hold odd slot2_odd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_even_pass_p slot0_even_hold oddb slot2_odd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot0_even_x_p slot0_even_x slot0_even_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot0_even_x_n slot0_even_x slot0_even_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot0_even_keep_p slot0_even_hold slot0_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot0_even_keep_n slot0_even_hold slot0_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot0_even_out_p slot0_even slot0_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ a whole phase to settle
 XMslot0_even_out_n slot0_even slot0_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMslot1_even_pass_n slot1_even_hold odd slot0_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot1_even_pass_p slot1_even_hold oddb slot0_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot1_even_x_p slot1_even_x slot1_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot1_even_x_n slot1_even_x slot1_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_even_pass_n slot1_even_hold odd slot0_odd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_even_pass_p slot1_even_hold oddb slot0_odd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot1_even_x_p slot1_even_x slot1_even_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot1_even_x_n slot1_even_x slot1_even_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot1_even_keep_p slot1_even_hold slot1_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot1_even_keep_n slot1_even_hold slot1_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot1_even_out_p slot1_even slot1_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot1_even_out_n slot1_even slot1_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMslot2_even_pass_n slot2_even_hold odd slot1_odd vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot2_even_pass_p slot2_even_hold oddb slot1_odd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot2_even_x_p slot2_even_x slot2_even_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot2_even_x_n slot2_even_x slot2_even_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_even_pass_n slot2_even_hold odd slot1_odd vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_even_pass_p slot2_even_hold oddb slot1_odd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot2_even_x_p slot2_even_x slot2_even_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot2_even_x_n slot2_even_x slot2_even_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot2_even_keep_p slot2_even_hold slot2_even_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot2_even_keep_n slot2_even_hold slot2_even_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot2_even_out_p slot2_even slot2_even_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot2_even_out_n slot2_even slot2_even_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMslot0_odd_pass_n slot0_odd_hold even slot2_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot0_odd_pass_p slot0_odd_hold evenb slot2_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot0_odd_x_p slot0_odd_x slot0_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot0_odd_x_n slot0_odd_x slot0_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_odd_pass_n slot0_odd_hold even slot2_even vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot0_odd_pass_p slot0_odd_hold evenb slot2_even vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot0_odd_x_p slot0_odd_x slot0_odd_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot0_odd_x_n slot0_odd_x slot0_odd_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot0_odd_keep_p slot0_odd_hold slot0_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot0_odd_keep_n slot0_odd_hold slot0_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot0_odd_out_p slot0_odd slot0_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot0_odd_out_n slot0_odd slot0_odd_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMslot1_odd_pass_n slot1_odd_hold even slot0_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot1_odd_pass_p slot1_odd_hold evenb slot0_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot1_odd_x_p slot1_odd_x slot1_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot1_odd_x_n slot1_odd_x slot1_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_odd_pass_n slot1_odd_hold even slot0_even vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot1_odd_pass_p slot1_odd_hold evenb slot0_even vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot1_odd_x_p slot1_odd_x slot1_odd_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot1_odd_x_n slot1_odd_x slot1_odd_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot1_odd_keep_p slot1_odd_hold slot1_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot1_odd_keep_n slot1_odd_hold slot1_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot1_odd_out_p slot1_odd slot1_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot1_odd_out_n slot1_odd slot1_odd_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-XMslot2_odd_pass_n slot2_odd_hold even slot1_even vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMslot2_odd_pass_p slot2_odd_hold evenb slot1_even vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMslot2_odd_x_p slot2_odd_x slot2_odd_hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMslot2_odd_x_n slot2_odd_x slot2_odd_hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_odd_pass_n slot2_odd_hold even slot1_even vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMslot2_odd_pass_p slot2_odd_hold evenb slot1_even vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMslot2_odd_x_p slot2_odd_x slot2_odd_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMslot2_odd_x_n slot2_odd_x slot2_odd_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMslot2_odd_keep_p slot2_odd_hold slot2_odd_x vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot2_odd_keep_n slot2_odd_hold slot2_odd_x vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMslot2_odd_out_p slot2_odd slot2_odd_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -206,6 +208,9 @@ XMdecouple_low vdd drive_low vdd vdd sg13_lv_pmos w=80u l=15u ng=8 as=18.2p ad=1
 * HALF RAILS
 * Each stack node of a line driver is driven in every state, from its rail or by a pull-down on
 * the input that cuts it off, so no edge can kick it past the supply.
+* The two clamps hold the rails while the header wakes.
+XMrail_odd_clamp rail_odd header_off vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long, so it lets go after the header is on
+XMrail_even_clamp rail_even header_off vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrail_odd_p rail_odd late_low drive_high vdd sg13_lv_pmos w=32u l=0.13u ng=6 as=7.68p ad=6.08p ps=45.55u pd=34.28u  $ odd and one E line at once
 XMrail_odd_n rail_odd late_low vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ empties the rail inside the edge pulse
 XMrail_even_p rail_even late_high drive_high vdd sg13_lv_pmos w=32u l=0.13u ng=6 as=7.68p ad=6.08p ps=45.55u pd=34.28u
@@ -267,7 +272,7 @@ XMe4b_n e4b e4 drive_low vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 * P LINES
 XMp1_pa p1_stack count_a drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
 XMp1_pb p1 oddb p1_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
-XMp1_stack_n p1_stack count_a vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ holds the stack node against the gate edge
+XMp1_stack_n p1_stack count_a vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ holds the stack node against the gate edge
 XMp1_na p1 oddb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp1_nb p1 count_a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp1b_p p1b p1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -275,7 +280,7 @@ XMp1b_n p1b p1 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.6
 
 XMp2_pa p2_stack count_b_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
 XMp2_pb p2 evenb p2_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
-XMp2_stack_n p2_stack count_b_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp2_stack_n p2_stack count_b_n vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMp2_na p2 evenb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp2_nb p2 count_b_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp2b_p p2b p2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -283,7 +288,7 @@ XMp2b_n p2b p2 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.6
 
 XMp3_pa p3_stack count_a_n drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
 XMp3_pb p3 oddb p3_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
-XMp3_stack_n p3_stack count_a_n vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp3_stack_n p3_stack count_a_n vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMp3_na p3 oddb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp3_nb p3 count_a_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp3b_p p3b p3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -291,7 +296,7 @@ XMp3b_n p3b p3 drive_low vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.6
 
 XMp4_pa p4_stack count_b drive_high vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
 XMp4_pb p4 evenb p4_stack vdd sg13_lv_pmos w=36u l=0.13u ng=7 as=7.611p ad=7.611p ps=44.1u pd=44.1u
-XMp4_stack_n p4_stack count_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp4_stack_n p4_stack count_b vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMp4_na p4 evenb vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMp4_nb p4 count_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp4b_p p4b p4 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
