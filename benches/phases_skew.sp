@@ -9,10 +9,13 @@ Vswitch_low switch_low 0 0.3
 Vswitch_mid switch_mid 0 0.6
 
 * CLOCK
-* The clock starts with a falling edge from 0.61 of the supply, which leaves the coupling
-* capacitor near its charge of the running clock, and the receiver settles within two periods.
+* The clock starts with a falling edge from a level that leaves the coupling capacitor at its
+* running charge. That charge follows the resistor corner, which goes with the supply here, so
+* the level does too. A start 0.03 of the supply off costs about 12 ps that decays over several
+* hundred nanoseconds.
+.param start_drop={(0.40+(1.2-vdd)*0.15)*vdd}
 Vclock clock_swing clock_mean pulse({vdd} 0 5n 0.5n 0.5n {tclock/2-0.5n} {tclock})
-Vclock_mean clock_mean 0 pwl(0 {-0.39*vdd} 5n {-0.39*vdd} 5.5n 0)
+Vclock_mean clock_mean 0 pwl(0 {-start_drop} 5n {-start_drop} 5.5n 0)
 Rclock clock_swing clock 50
 Cclock_pin clock 0 0.3p
 
@@ -80,13 +83,12 @@ Xload_slot2_odd slot2_odd vdd_logic enable_load
 .control
 set num_threads=1
 save v(p1) v(e1) v(e2) v(e3) v(e4) v(xphases.received)
-tran 1n 0.31u
+tran 1n 0.222u
 let half = supply/2
 
-* SKEW IN THE THIRD CYCLE
-* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. The first two
-* cycles still carry the receiver's settling and are skipped. received shows the share of the
-* receiver.
+* SKEW IN THE SECOND CYCLE
+* Set B samples on the falls of e1 and e3, set A on the next falls of e2 and e4. The first cycle
+* still carries the start of the lines and is skipped. received shows the share of the receiver.
 let fall1 = -1
 let fall2 = -1
 let fall3 = -1
@@ -94,10 +96,10 @@ let fall4 = -1
 let received_fall = -1
 let received_rise = -1
 meas tran first_p1 when v(p1)=$&half rise=1
-meas tran fall1 when v(e1)=$&half fall=3 from=$&first_p1
-meas tran fall2 when v(e2)=$&half fall=3 from=$&first_p1
-meas tran fall3 when v(e3)=$&half fall=3 from=$&first_p1
-meas tran fall4 when v(e4)=$&half fall=3 from=$&first_p1
+meas tran fall1 when v(e1)=$&half fall=2 from=$&first_p1
+meas tran fall2 when v(e2)=$&half fall=2 from=$&first_p1
+meas tran fall3 when v(e3)=$&half fall=2 from=$&first_p1
+meas tran fall4 when v(e4)=$&half fall=2 from=$&first_p1
 let search = fall1 - 5n
 meas tran received_fall when v(xphases.received)=$&half fall=1 from=$&search
 meas tran received_rise when v(xphases.received)=$&half rise=1 from=$&received_fall
