@@ -94,6 +94,7 @@ XMfall_balance vdd fall_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps
 XMrun_na run_hold tick run_stack_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrun_nb run_stack_n stop vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMrun_park run_hold power_down vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCrun_hold run_hold vss cap_cmim w=3u l=3u  $ absorbs the kicks of rise_n and tick on a weakly held node
 XMrun_keep_p run_hold run_n vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak
 XMrun_keep_n run_hold run_n vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMrun_n_p run_n run_hold vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
