@@ -344,8 +344,9 @@ foreach node xphases.awake xphases.clock_high xphases.clock_low xphases.count_a
 + xphases.slot0_even_x xphases.slot0_odd_hold xphases.slot0_odd_x xphases.slot1_even_hold
 + xphases.slot1_even_x xphases.slot1_odd_hold xphases.slot1_odd_x xphases.slot2_even_hold
 + xphases.slot2_even_x xphases.slot2_odd_hold xphases.slot2_odd_x xphases.stop xphases.stop_hold
-+ xphases.tick xphases.tick_a_stack xphases.tick_b_stack xphases.tick_run xphases.trip clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b
-+ e3b e4b odd even oddb evenb slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
++ xphases.tick xphases.tick_a_stack xphases.tick_b_stack xphases.tick_run xphases.trip
++ clock_gated p1 p2 p3 p4 p1b p2b p3b p4b e1 e2 e3 e4 e1b e2b e3b e4b odd even oddb evenb
++ slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd
   let above = vecmax(v($node)) - supply
   let below = -vecmin(v($node))
   if above > excursion

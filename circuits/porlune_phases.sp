@@ -208,8 +208,8 @@ XMdecouple_low vdd drive_low vdd vdd sg13_lv_pmos w=80u l=15u ng=8 as=18.2p ad=1
 
 * HALF RAILS
 * Each stack node of a line driver is driven in every state, from its rail or by a pull-down on
-* the input that cuts it off, so no edge can kick it past the supply.
-* The two clamps hold the rails while the header wakes.
+* the input that cuts it off, so no edge can kick it past the supply. The clamps hold both rails
+* low until the header is on, because late_low and late_high start to move before drive_high is up.
 XMrail_odd_clamp rail_odd header_off vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long, so it lets go after the header is on
 XMrail_even_clamp rail_even header_off vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrail_odd_p rail_odd late_low drive_high vdd sg13_lv_pmos w=32u l=0.13u ng=6 as=7.68p ad=6.08p ps=45.55u pd=34.28u  $ odd and one E line at once
