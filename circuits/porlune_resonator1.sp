@@ -302,7 +302,7 @@ XMS0P slot0p_bottom boot0p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF0P boot0p_low boot0p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH0P boot0p_gate boot0p_pgate boot0p_high boot0p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC0P boot0p_high boot0p_gate vdd boot0p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML0P boot0p_low hold0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds the low plate until the input switch's copy takes it
+XML0P boot0p_low hold0_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ holds the low plate until the input switch's copy takes it
 XMU0P boot0p_pgate sample0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK0P boot0p_pgate sample0 boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ0P boot0p_pgate boot0p_gate boot0p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -326,7 +326,7 @@ XMS0N slot0n_bottom boot0n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF0N boot0n_low boot0n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH0N boot0n_gate boot0n_pgate boot0n_high boot0n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC0N boot0n_high boot0n_gate vdd boot0n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML0N boot0n_low hold0_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML0N boot0n_low hold0_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMU0N boot0n_pgate sample0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK0N boot0n_pgate sample0 boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ0N boot0n_pgate boot0n_gate boot0n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -352,7 +352,7 @@ XMS1P slot1p_bottom boot1p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF1P boot1p_low boot1p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH1P boot1p_gate boot1p_pgate boot1p_high boot1p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1P boot1p_high boot1p_gate vdd boot1p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1P boot1p_low hold1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1P boot1p_low hold1_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMU1P boot1p_pgate sample1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1P boot1p_pgate sample1 boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ1P boot1p_pgate boot1p_gate boot1p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -376,7 +376,7 @@ XMS1N slot1n_bottom boot1n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF1N boot1n_low boot1n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH1N boot1n_gate boot1n_pgate boot1n_high boot1n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC1N boot1n_high boot1n_gate vdd boot1n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1N boot1n_low hold1_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1N boot1n_low hold1_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMU1N boot1n_pgate sample1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK1N boot1n_pgate sample1 boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ1N boot1n_pgate boot1n_gate boot1n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -402,7 +402,7 @@ XMS2P slot2p_bottom boot2p_gate inp vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF2P boot2p_low boot2p_gate inp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH2P boot2p_gate boot2p_pgate boot2p_high boot2p_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2P boot2p_high boot2p_gate vdd boot2p_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2P boot2p_low hold2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2P boot2p_low hold2_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMU2P boot2p_pgate sample2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2P boot2p_pgate sample2 boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ2P boot2p_pgate boot2p_gate boot2p_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -426,7 +426,7 @@ XMS2N slot2n_bottom boot2n_gate inn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p 
 XMF2N boot2n_low boot2n_gate inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH2N boot2n_gate boot2n_pgate boot2n_high boot2n_high sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2N boot2n_high boot2n_gate vdd boot2n_high sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML2N boot2n_low hold2_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML2N boot2n_low hold2_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMU2N boot2n_pgate sample2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK2N boot2n_pgate sample2 boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMJ2N boot2n_pgate boot2n_gate boot2n_low vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
