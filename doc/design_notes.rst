@@ -222,22 +222,61 @@ tt (comparator, 2026-12-21).
 Skew moves with temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The phases bench reads a set A to set B skew of 0.53 ps at tt, 4.4 ps at ss_cold, 5.1 ps at
-ss_hot and 1.1 ps at ff_hot (phases, 2026-12-21), against the 3 ps budget. Single-edge runs put
-15 to 25 ps of opposite sign in the receiver and in the edge gates, which cancel only near room
-temperature, and wider receiver devices moved every corner the same way (scratch). Four
-mismatch samples at tt read 0.01, 1.3, 3.1 and 10.7 ps (scratch, seeds 1 to 4). Not fixed yet:
-the splitter and the edge gates are still near minimum size and are the next place to spend
-area. The miss is on the pending list.
+The first cut read a set A to set B skew of 0.53 ps at tt, 4.4 ps at ss_cold, 5.1 ps at ss_hot
+and 1.1 ps at ff_hot (phases, 2026-12-21), against the 3 ps budget, and four mismatch samples at
+tt read 0.01, 1.3, 3.1 and 10.7 ps. With the slot counter and a 2 um device on fall_n that
+matches the load that the run latch puts on rise_n, the short skew bench reads 1.04, 3.79, 6.81
+and 0.44 ps, and over 30 samples at tt sigma is 8.0 ps and the worst 21.7 ps (scratch
+phases_skew runs, 2026-12-21). An edge-path bench split the skew into two large terms of
+opposite sign: the receiver gives +19, +39, +22 and +10 ps at tt, ss_cold, ss_hot and ff_hot and
+the splitter, NAND gates and tick give -20, -42, -33 and -10 ps, so they cancel only at some
+corners. The receiver decides in large signal, with its input 0.3 V past the switching point
+when receive_n crosses mid-rail, so its asymmetry follows the P/N ratio and the temperature.
+For every one of 30 samples within 3 ps, total sigma must be about 1.2 ps, which leaves about
+0.8 mV of offset between receiver and replica, since an edge at the coupling node moves 2 mV/ps.
+
+Tried and not kept: a differential NMOS pair receiver (42 to 281 ps of asymmetry, because its
+tail node follows the clock up fast and down only at tail current over tail capacitance), the
+receiving inverter as a copy of the receiver (-127 to -187 ps), wider receiver devices (the whole
+curve moves about -30 ps per 3 um) and a mirror-converter splitter (-18 to -112 ps). A pair of
+identical diode-loaded stages cancelled within 2 ps at every corner but left 30 ps in the rest of
+the path. The next attempt is a differential current-mode edge path behind that stage pair. The
+miss is on the pending list.
 
 Phase generator of 322 transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first phase generator (a four-flop one-hot ring and wide drivers) had 322 transistors, the
 DAC 120 and the comparator 53, and the whole-modulator run at tt took 73 min of CPU (scratch,
-2026-12-20). The phase generator is now a two-flop divider with drivers sized for their real
-loads and minimum inverters on the unused E complements (145 transistors), the DAC 56 and the
-comparator 39. The phases bench at tt fell from 223 s to 92 s of CPU.
+2026-12-20). The phase generator became a two-flop divider with drivers sized for their real
+loads (145 transistors), the DAC 56 and the comparator 39. The slot counter, static latches and
+driven stack nodes brought the phase generator back to 228, and the slot DAC to 182.
+
+Floating stack nodes in the phase generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut, run at ss_cold with every node saved, had stack nodes 0.16 to 0.27 V above vdd
+and 0.19 V below ground, and the coupling node 0.47 V below ground in power-down. Dynamic
+latches, isolated series stacks and the parked end of the coupling resistor caused them. Static
+latches, a pull-down on each line-driver stack node, a clamp that passes both levels on the
+coupling node and a run switch above both branches of tick brought the phases bench's
+rail_excursion_mv to 104 to 115 mV (phases, 2026-12-21). What is left sits in the timed path:
+late_low, which a 32 um rail PMOS kicks through its channel, and receive_n. Shrinking late_low
+traded against the non-overlap at ff_hot (0.46 to 0.50 ns) and the first whole P1 at ss_hot, so
+it is back at its first sizes and the row is on the pending list. Along the way, a keeper beat
+a 0.5 um set stack so that no P1 ever rose, run held only by a keeper rose 55 mV above vdd, and
+count nodes went 0.49 V below ground when the P-line PMOS took a swinging rail as its source;
+each was mended as the block now stands.
+
+Slot enables and the first P1 at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The enables settle about 22 ns before the phase that they gate and hold 1.2 to 2.4 ns after it
+at every corner (phases, 2026-12-21). The first P1 after the release is 21.52 ns long at ss_hot,
+against 21.36 ns for a whole phase, because it starts 3.5 ns after the clock edge while run is
+set. An enable raised from a source 1 ns after a rising edge passes the stop gate before
+late_low closes it, and run then starts one edge early. The kit flop on clock_gated changes
+enable late enough, so benches that drive enable from a source raise it in the low half.
 
 Whole modulator and benches
 ---------------------------
@@ -264,12 +303,15 @@ The trajectories of the two runs part at the first decision after reset, as any 
 delta-sigma loop with a different step do, so they were compared by that residual.
 
 With the longer steps, the trapezoidal rule stopped the run with "timestep too small" at
-1.67 us at ss_cold (modulator, ss_cold, 2026-12-21). No node was named. Two more option sets
-were tried in full signoff runs of the same day. The default chgtol with steps of at most
-0.5 ns stopped at 4.78 us at ss_hot, and gear with the same limits stopped at 6.46 us at ff_hot
-and was no faster than trtol=1. The bench keeps the trapezoidal rule with xtrtol=7, which is the
-fastest of the four, and the ss_cold stop is on the pending list. The lasting cure is a
-modulator with fewer transistors and events per sample, so that a trtol=1 run fits the CI time.
+1.67 us at ss_cold (modulator, ss_cold, 2026-12-21). The charge tolerance of 1e-13 that went with
+it was the cause: with the default charge tolerance the same modulator ran to the end at tt and
+at ss_cold in 27.4 min of CPU each (scratch mod_d, reltol=2e-3). Those numerics still decide a
+1 mV input wrongly at ff_hot (see below), so the bench now runs at reltol=1.5e-3. The three-slot
+modulator, with about 250 more transistors than the first cut, took 49 min of CPU at tt with
+them (scratch mod_int15, 2026-12-21), above the 35 min budget. A 2.5 us run of it shows where the
+time goes: 9147 time points, 17 % of them rejected, 4.3 Newton iterations a point, and 85 % of
+the CPU in loading the devices. A looser vntol left the iterations where they were and gear at
+reltol=2e-3 took 1.3 times as many. The miss is on the pending list.
 
 Power bench stopped after the release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -284,14 +326,45 @@ reltol=1e-3.
 Power-down current of 15 uA at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The power bench reads 4.32 uA in power-down at tt and 85 C (power, tt, 2026-12-21), and an
-operating point of the same deck at ff_hot reads 15.3 uA, of which each resonator draws 7 uA
-(scratch). With the bias off, each OTA's diode at vbp carries only the leakage of its NMOS sink,
-so the 900 um of PMOS mirrors on that gate sit at about 0.15 V of source-gate voltage, and the
-120 um NMOS sinks leak at zero gate voltage. A weak park device from vbp to vdd, gated by ibias,
-brought ff_hot to 11.1 uA (scratch, first attempt, not kept). The next attempt is a real enable
-into the OTA that holds vbp at vdd and the sinks' gates at ground. The row is on the pending
-list.
+The power bench read 4.32 uA in power-down at tt and 85 C (power, tt, 2026-12-21), and 15.3 uA
+at ff_hot, of which each resonator drew 7 uA (scratch). With the bias off, each OTA's diode at
+vbp carried only the leakage of its NMOS sink, so the 900 um of PMOS mirrors on that gate sat
+at about 0.15 V of source-gate voltage, and the 120 um NMOS sinks leaked at zero gate voltage.
+A weak park device from vbp to vdd, gated by ibias, brought ff_hot to 11.1 uA (scratch, first
+attempt, not kept). The OTA now has an enable, driven by bias_enable, that holds its PMOS gates
+at vdd and its sink, CMFB and booster gates at ground in power-down. That gave 2.57 uA at ff_hot
+on a power-down deck (scratch, second attempt), and 3.09 uA with the three-slot blocks, of which
+R1 draws 1.23 uA, R2 0.68 uA, the phase generator 0.55 uA and the sequencer 0.35 uA (scratch
+pow_ff, 2026-12-21).
+
+Top cascodes in triode at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot and +0.35 V the OTA's top cascode sat 29 mV into triode and the gain read 55.3 dB. The
+top cascodes are now 480 um wide with a lower cascode bias (6.5 um diode), and the ota bench
+prints the smallest Vds - Vdsat of the top cascodes and sources at +/-0.3 V: 27.6, 14.9, 19.8 and
+43.2 mV at tt, ss_cold, ss_hot and ff_hot, with 59.4 dB at ss_hot (scratch ota runs,
+2026-12-21). At 85 C each device needs 0.13 to 0.15 V to saturate and only about 0.31 V is left
+at 1.08 V and +0.3 V, so a margin of 50 mV is not reachable with this stack. Widening the CM
+reference's sink to 16 um raised the output common mode to 0.653 V and took the gain at ss_hot
+to 52.9 dB. At 8 um it cancels the 18 mV that the CMFB switches' charge adds.
+
+Ota bench through the DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DAC plates from porlune_dac, a 5 ns servo staircase rang (gains of 1179 and 1502), fast
+charge steps made OTA1 slew at ss_cold (46.4 dB), and an unbounded state servo drove the virtual
+grounds to 4.4 V (22.9 dB, 24.7 ns). The bench now sets its states from a natural input and bit
+sequence that a current-limited servo only trims, and steps the gain levels at 15 mV/ns. Reset
+leaves about 22 mV in set A at ss_cold, because the set's only reset phase absorbs a DAC transfer
+and the reset switch with CF1 has a 20 ns time constant, so the macro's reset can leave up to
+about 20 mV too. Loose transient tolerances read the settling 0.7 ns short, so the settling
+window runs on a 0.5 ns breakpoint grid. Settling at ss_cold reads 14.6 ns through the DAC,
+against 10.4 ns from ideal plates (scratch ota_ss_cold, 2026-12-21).
+
+Holding the even line low for the AC states also turns off R1's slot drivers in the three-slot
+resonator, so the transferring slot fell off the virtual ground. A copy of one slot's switch and
+its 1.2 pF stands on each virtual ground in the AC states only.
 
 Decisions at 1 mV depended on the numerics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -314,3 +387,72 @@ The first runs of these options read resolve_ns = 1e9 at ff_hot even where every
 right, because ``.options interp`` saved the waveforms on the 1 ns output grid and the strobe and
 the bit crossing fell in one interval. interp now stays in the modulator bench, whose figures are
 read well clear of every edge.
+
+First resonator on three slots
+------------------------------
+
+Resonator pole grew with the shared virtual-ground switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one virtual-ground switch a set and side and the steering behind it, the feedthrough bench
+read -46.7 dBc at tt with no mismatch, and the resonator's pole grew by 0.55 % a sample. The
+output switches opened together with the steering, so their charge moved the floating CF while
+the steering still tied it to the hub, and the hub kept a share of the state that the crossing
+does not negate. The output switches now open on late copies of P, two gates after the steering,
+and the same bench reads -94.5 dBc (scratch ft3, 2026-12-21).
+
+The fs/4 line over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst of the first three mismatch samples read -62.3 dBc with per-plate feedback switches,
+-67.0 dBc with a shared switch and 12 um steering, -70.4 dBc with 4 um steering and a hub reset to
+VCMI while the other set works, and -76.9 dBc with balanced release gates. Fourteen samples of
+that last design range from -81.4 to -69.1 dBc, against -76 dBc (scratch feedthrough runs,
+2026-12-21). A 2 % width step on each device in turn gives -81.5 dBc for the steering and about
+-91 dBc for the shared switch, the output switches and the slot release, so it is the steering's
+charge left on the hub that remains. The next arrangement must keep that charge off the hub. The
+miss is on the pending list.
+
+Alternating DAC bits rang the resonator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An alternating bit pattern in the feedthrough bench excited the resonator's own fs/4 mode to
+42 mV, and in a short record its leak cannot be told from a line. The bench now feeds an
+eight-sample square wave aligned to reset, which has no fs/4 content, and fits the growth, the
+mode and the period-12 lines together. A 0.02 fC fs/4 charge injected in a scratch copy (-80 dBc)
+reads -79.0 dBc.
+
+Sampling bench read the wrong plate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rewritten sampling bench first read a third-order product of -48 and then -59 dBc where it was
+-110 dBc. CS1 and CD1 share a top plate, and once the input switch lets go the top plate's
+parasitic moves both bottom plates, so the voltage across CS1 alone is no longer the sample. The
+bench reads the top plate's charge where the sample line starts to fall.
+
+Set skew from a gate's stack order
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampling bench at ss_cold showed an image at fs/2 - fin of -59.7 dBc, the mark of 29 ps
+between the sets. The pull-up of the slots' AOI gates put the odd and even inputs at different
+stack positions. The release gates now hold both stacking orders, and the image reads -86 dBc.
+
+Bootstrap stress at 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delayed pull-down of each bootstrap met the boost capacitor and the floating low plate then
+followed the charge sharing down to -0.39 V, which put 1.47 V across a device at ss_cold. A series
+pull-down pair, gated by the inverted sample line and its late copy, with the low plate held
+until the capacitor reaches the gate, brought ss_cold to 1.16 V. At ff_hot the largest voltage is
+1.378 V (1.459 V with a 2 um hold, 6 um now), against 1.32 V: 20 to 60 mV of overshoot on the
+full-swing gate nodes at 1.32 V (scratch sampling runs, 2026-12-21). The gate-to-bulk voltages of
+the boosted devices reach 2.2 V on the common substrate and are not counted in the figure. The
+miss is on the pending list.
+
+Netlist written by a script
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three-slot resonator repeats one slot six times and one set four times, and the first drafts
+edited by hand lost track of which gate drove which slot. Its netlist is now written by
+``circuits/porlune_resonator1.py``, and a unit test checks that the committed netlist is what
+the script writes.
