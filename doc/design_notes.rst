@@ -452,7 +452,6 @@ miss is on the pending list.
 Netlist written by a script
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three-slot resonator repeats one slot six times and one set four times, and the first drafts
-edited by hand lost track of which gate drove which slot. Its netlist is now written by
-``circuits/porlune_resonator1.py``, and a unit test checks that the committed netlist is what
-the script writes.
+The three-slot resonator repeats one slot six times and one set four times, so its netlist is
+written by ``circuits/porlune_resonator1.py``, and a unit test checks that the committed netlist
+is what the script writes. Changes go into the script.
