@@ -93,8 +93,8 @@ the fix that was built. Each fault below names the test or run that covers it no
        and the budget must carry that image. If 70 dB does not hold, the sets' ratios are to be
        equalized (for example by rotating R1's input and DAC capacitors between even and odd
        samples).
-     - tests/test_set_mismatch.py on the difference-equation loop; model bench (not built)
-     - not built, listed
+     - DR9: three slots in R1; tests/test_capacitor_schedule.py; model bench (not built)
+     - fixed in the circuit (DR9); the model's term is not built, listed
    * - R2
      - Only one row was to be held on the extracted first resonator. Wiring at the virtual
        grounds and outputs can move settling and both phase margins, and 0.8 fF of extra
@@ -112,8 +112,8 @@ the fix that was built. Each fault below names the test or run that covers it no
      - medium
      - A budget for the fs/4 line, measured with the extracted resonator and switch mismatch and
        added to the model's SNDR; balanced P1/P3 and P2/P4 coupling in the layout.
-     - none yet: a 512-sample transistor record cannot resolve it (its bins near fs/4 read about
-       -42 dBc even for the ideal loop)
+     - DR10: feedthrough bench (quarter_line_dbc over 30 mismatch samples at tt, budget -76 dBc);
+       the extracted resonator and the model's term wait for the layout and the model
      - still open, listed
    * - R4
      - The sequencer's flops power up in any state. With power_down held low from power-up they
@@ -136,7 +136,7 @@ the fix that was built. Each fault below names the test or run that covers it no
      - tests/test_capacitor_schedule.py: the sets schedule reads -62.5 dBc and the slot schedule
        below -85 dBc at the worst of 30 parts; the model bench's row at the worst of 30 samples is
        not built
-     - STATUS_DR9
+     - fixed in the circuit; the model row is not built, listed
    * - DR10
      - P1 to P4 repeat at fs/4, so switch charge at R1's virtual ground with a period-four pattern
        is an input at the channel centre. MOS mismatch gave 0.14 to 0.38 fC, -63 to -54 dBc.
@@ -145,14 +145,14 @@ the fix that was built. Each fault below names the test or run that covers it no
        one switch shared by both of its phases, with the straight and crossed steering behind it.
        Budget -76 dBc at the worst of 30 samples.
      - feedthrough bench (quarter_line_dbc, 30 mismatch samples at tt)
-     - STATUS_DR10
+     - open: the worst sample misses -76 dBc, listed
    * - DR11
      - Slot lines driven by a counter had only the 0.5 ns non-overlap gap to change.
      - high
      - Each slot has an even and an odd enable, changed only during phases of the other parity.
      - phases bench (enable_margin_ns, enable_hold_ns, slot_errors), modulator bench
        (dac_bit_errors counts each slot latch and the slot order)
-     - STATUS_DR11
+     - fixed
    * - DR12
      - The slot schedule puts CD1 at VCM while sampling and at the reference on transfer, the
        reverse of the set DAC. With the set DAC's polarity the feedback turns positive.
@@ -160,7 +160,7 @@ the fix that was built. Each fault below names the test or run that covers it no
      - The slot DAC steps the positive plate from VCM to VREFP for a bit of one, against the
        input's step from vin to VCM.
      - comparator bench (dac_sign_errors, both resonators)
-     - STATUS_DR12
+     - fixed
    * - DR13
      - The plan's SNDR estimate summed its terms wrongly and took quantization from the median
        part. At the worst of 30 parts it is 70.5 dB, and 69.8 dB at the worst tone placement.
@@ -175,13 +175,13 @@ the fix that was built. Each fault below names the test or run that covers it no
      - medium
      - A block bench drives a block through the block that drives it in the macro.
      - ota bench, its DAC plates from porlune_dac (settling_ns at every corner)
-     - STATUS_DR14
+     - fixed
    * - DR15
      - The cascode in each bootstrap's pull-down saw 1.35 to 1.37 V at ss_cold and full scale.
      - medium
      - No bootstrap device sees more than 1.32 V across any two terminals at any corner.
      - sampling bench (bootstrap_max_v at every corner)
-     - STATUS_DR15
+     - open at ff_hot, listed
    * - DR16
      - The whole-modulator numerics missed 1 mV decisions, stopped at ss_cold on a floating stack
        node of the phase generator, and with numerics that decide correctly the run took about
@@ -190,11 +190,11 @@ the fix that was built. Each fault below names the test or run that covers it no
      - One set of numerics for the modulator and comparator benches, shown to decide 1 mV at every
        corner. No node of the phase generator floats.
      - comparator bench (decision_errors), phases bench (rail_excursion_mv), CPU time printed by CI
-     - STATUS_DR16
+     - numerics fixed; floating nodes and CPU time open, listed
    * - DR17
      - The feedback switches open on the same early fall that strobes the comparator, and the gap
        including the complement lines was 0.43 ns at ff_hot.
      - low
      - Non-overlap is measured on both lines of every switch's gate pair.
      - phases bench (nonoverlap_ns)
-     - STATUS_DR17
+     - fixed
