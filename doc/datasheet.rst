@@ -55,6 +55,13 @@ clock edges and set B on those that end at falling edges. dout changes a few nan
 each clock edge and is read by the user on the following edge (the bit of the half period that
 just ended is stable from about 5 ns after an edge to the next edge at every corner).
 
+The first resonator's input and DAC capacitors do not work in sets. They sit in three slots a
+side, each a 0.4 pF input and a 0.8 pF DAC capacitor on one top plate, and sample n uses slot
+n mod 3, so their mismatch repeats every three samples and its images fall at fin +/- fs/3, far
+from the channel. A slot samples the input in one half period, floats in the next, and in the
+third dumps its input charge and the DAC charge of its own decision into whichever set's
+feedback capacitor is in the loop.
+
 Because the two sets sample on opposite edges, the clock's duty cycle sets the skew between them.
 A duty-cycle error of delta (as a fraction of the period) gives an in-channel image at fs/2 - fin
 of about pi fin delta / fclock relative to the tone, so the user must supply the clock with its

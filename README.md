@@ -2,7 +2,7 @@
 
 Porlune is a hard-macro bandpass delta-sigma modulator on IHP SG13G2 for a narrowband radio receiver. It digitizes a 10.7 MHz IF directly at 42.8 MS/s, with the noise-transfer notch at fs/4, and is meant to hold 70 dB SNDR in a 200 kHz channel at -6 dBFS. Full scale is 1.0 V differential peak. The loop is a second-order lowpass prototype mapped by z^-1 -> -z^-2 into two resonators, and each resonator is a double-sampled switched-capacitor circuit: two capacitor sets swap roles every half clock period, so one OTA serves both halves of a 21.4 MHz bench clock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, cap_cmim and rppd. The power-down and wake sequencer is synthesizable SystemVerilog, run with the transistors through ngspice's d_cosim.
+The first resonator's input and DAC capacitors rotate over three slots, sample n in slot n mod 3, so their mismatch puts no image in the channel. Every analog block is a SPICE subcircuit on the kit's sg13_lv devices, cap_cmim and rppd, written by hand except the first resonator, whose netlist `circuits/porlune_resonator1.py` writes. The power-down and wake sequencer is synthesizable SystemVerilog, run with the transistors through ngspice's d_cosim.
 
 ## Block diagram
 
@@ -10,15 +10,17 @@ Every analog block is a hand-written SPICE subcircuit on the kit's sg13_lv devic
              +-------------+     +-------------+     +------------+
  inp, inn -->| resonator 1 |-r1->| resonator 2 |-r2->| comparator |--bit--+--> dout
              | OTA1, A / B |     | OTA2, A / B |     | StrongARM  |       |
-             +-------------+     +-------------+     +------------+       |
-                ^      ^            ^      ^                              v
-                |      +--- dacap, dacan, dacbp, dacbn ---------------+  DAC  |<-- vrefp, vrefn, vcm
-             ibias1                 ibias2                          +-------+
+             | three slots |     |             |     +------------+       |
+             +-------------+     +-------------+                          v
+                ^      ^            ^      ^                          +-------+
+                |      +- dac0p..dac2n (slots) -----------------------|  DAC  |<-- vrefp, vrefn, vcm
+                |                   |      +- dacap..dacbn (sets) ----|       |
+             ibias1              ibias2                               +-------+
                 +----- bias <------+
                          ^ bias_enable
  power_down ----> sequencer ----> clock_enable, resonator_reset, valid --> valid
                          ^ clock_gated
- clock ---------> phases: receiver, gate, divide by 2, P1..P4, E1..E4 --> every switch
+ clock ---------> phases: receiver, gate, divide by 2, P1..P4, E1..E4, slot enables --> every switch
 ```
 
 ## Results
@@ -82,7 +84,8 @@ One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each ru
 | rtl/ | the sequencer and its d_cosim view |
 | flow/ | the synthesis of the sequencer onto kit standard cells for the power bench |
 | benches/ | ngspice decks and the measurement code that reads their output |
-| model/ | the difference-equation loop that the measurement and set-mismatch tests use |
+| model/ | the difference-equation loop that the measurement and capacitor-schedule tests use |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, the loop model and the generated netlist |
+| mk/ | make fragments and the configuration of the crossings of the ranges |
 | doc/ | datasheet, design review, design notes |
