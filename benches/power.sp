@@ -42,10 +42,11 @@ Xmod vdd 0 clock power_down inp inn vrefp vrefn vcm vcmi dout valid porlune_modu
 Xdout_load dout_load dout vdd 0 sg13g2_buf_1
 Xvalid_load valid_load valid vdd 0 sg13g2_buf_1
 
-* The modulator bench's numerics. Gear at reltol=1e-3 stopped at 1.9 us at tt on the reference's
-* bond-wire node, while the modulator bench runs the same wake with these. The 10 Gohm shunts
-* add at most 0.13 nA a node here.
-.include benches/transient_options.sp
+* Gear at reltol=1e-3 stopped at 1.9 us at tt on the reference's bond-wire node, and the
+* modulator bench's trapezoidal rule at reltol=1.5e-3 stopped there at 1.55 us, both in the wake
+* with the kit-cell sequencer. The trapezoidal rule at reltol=1e-3 runs through. The 10 Gohm
+* shunts add at most 0.13 nA a node here.
+.options method=trap reltol=1e-3 rshunt=1e10
 .csparam supply={vdd}
 
 * The power-down row is held at 85 C and the power row at 27 C, so a run above 50 C stops before
