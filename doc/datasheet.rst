@@ -105,11 +105,11 @@ Characteristics
 ---------------
 
 The figures come from the schematic, at the corners of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The OTA and bias rows
-come from the signoff run of 2026-12-21, the power rows from the power bench at tt and ff_hot of
-the same day, the comparator and phase rows from their benches of the same day. The tone and
-wake rows come from the modulator bench at tt, and their maximum from runs at ss_hot and ff_hot
-with trtol=1. The modulator bench does not yet run to the end at ss_cold.
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They come from the
+sign-off run of 2026-12-21 on a clean clone of commit 893d671, except the power and power-down
+rows at tt, which come from the power bench alone on a clean clone of commit 8056501. The
+whole-modulator transient does not yet run to the end at ss_hot and ff_hot, so the tone and wake
+maxima are over tt and ss_cold only.
 
 .. list-table::
    :header-rows: 1
@@ -129,32 +129,26 @@ with trtol=1. The modulator bench does not yet run to the end at ss_cold.
    * - Tone amplitude error
      - -6 dBFS, one bin above fs/4, 512 samples
      -
-     - 0.012
-     - 0.146
+     - 0.025
+     - 0.025
      - dB
    * - Wake time
      - power_down release to valid
      -
-     - 1.12
-     - 1.12
+     - 1.07
+     - 1.07
      - us
    * - Supply power
      - converting, tt
      -
-     - 2.00
+     - 2.13
      -
      - mW
    * - Power-down current
-     - CLOCK running, 27 C
-     -
-     - 0.53
-     -
-     - uA
-   * - Power-down current
      - CLOCK running, 85 C
      -
-     - 4.32
-     - 15.3 (ff_hot)
+     - 0.82
+     - 3.34 (ff_hot)
      - uA
    * - Bias start-up
      - from enable or supply ramp
@@ -164,34 +158,41 @@ with trtol=1. The modulator bench does not yet run to the end at ss_cold.
      - us
    * - OTA DC gain
      - in its resonator, +/-0.3 V out
-     - 55.3
-     - 61.8
+     - 59.5
+     - 63.7
      -
      - dB
    * - OTA settling
-     - 0.2 % of a 0.4 V step
+     - 0.2 % of a 0.4 V step, DAC plates from the DAC
      -
-     - 7.7
-     - 10.4
+     - 10.3
+     - 12.4
      - ns
    * - OTA input offset
      - one sigma, 30 samples
      -
-     - 1.6
+     - 2.4
      -
      - mV
    * - Comparator resolve time
      - 1 mV input
      -
      - 0.92
-     - 1.81
+     - 1.98
      - ns
    * - Set A to set B skew
-     - phases bench, no mismatch
+     - phases_skew bench, no mismatch
      -
-     - 0.5
-     - 5.1
+     - 1.0
+     - 6.8
      - ps
+   * - fs/4 line
+     - zero input, against -6 dBFS, 30 samples
+     -
+     -
+     - -68.5
+     - dBc
 
-The power-down current misses its 5 uA limit at ff_hot, and the set A to set B skew exceeds its
-3 ps budget at ss_cold and ss_hot. Both are open design items.
+The set A to set B skew exceeds its 3 ps budget at ss_cold and ss_hot and over mismatch, and the
+fs/4 line misses its -76 dBc budget at 16 of 30 samples. Both are open design items, as are the
+whole-modulator runs at ss_hot and ff_hot.

@@ -25,39 +25,71 @@ The first resonator's input and DAC capacitors rotate over three slots, sample n
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads. The OTA,
-bias and power figures come from the signoff run of 2026-12-21 on a clean clone (`make check`),
-whose whole-modulator runs were stopped early because they ran with an option set since
-dropped. The whole-modulator figures come from `make bench BENCH=modulator` runs of 2026-12-21,
-as the notes below the table say. No figure comes from a model yet, and nothing is drawn yet.
+Every figure below comes from the transistor-level schematic with estimated wire loads, from the
+sign-off run of 2026-12-21 on a clean clone of commit 893d671 (`bash .ci/run`), unless a note
+says otherwise. No figure comes from a model yet, and nothing is drawn yet.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | 0.012 | stops (1) | 0.018 | 0.014 | ss_cold listed |
-| tone_error_typical_db | at most 1.0 dB at tt | 0.012 | | | | met |
-| wake_us, power_down release to valid | at most 1.5 us | 1.12 | stops (1) | 1.12 | 1.12 | ss_cold listed |
-| wake_tone_step_db, first 128 samples against the last | at most 1.0 dB | 0.072 | stops (1) | 0.036 | 0.051 | ss_cold listed |
-| ota_gain_db at +/-0.3 V | at least 50 dB | 61.8 | 62.1 | 55.3 | 61.1 | met |
-| ota_gain_mismatch_db, 20 samples at tt | at least 50 dB | lowest 61.2 | | | | met |
-| ota_settling_ns to 0.2 % of 0.4 V | at most 20 ns | 7.7 | 10.4 | 9.3 | 5.8 | met |
-| ota_pm_differential_deg | at least 60 deg | 79.1 | 74.2 | 76.6 | 78.9 | met |
-| ota_pm_common_deg | at least 60 deg | 91.5 | 93.3 | 92.8 | 91.6 | met |
-| input_offset_mv, 30 samples at tt | reported | 1.6 (2) | | | | stretch |
-| bias_start_us, later of enable and supply ramp | at most 1.0 us | 0.052 | 0.054 | 0.078 | 0.054 | met |
-| power_down_ua at 85 C, clock running | at most 5 uA | 4.32 | | 1.08 | 15.3 | missed at ff_hot, listed |
-| power_mw while converting | at most 8.5 mW at tt | 2.00 | | | | met |
+| tone_error_db, -6 dBFS tone one bin above fs/4 | at most 1.0 dB | 0.025 | 0.004 | stops (1) | stops (1) | ss_hot, ff_hot listed |
+| tone_error_typical_db | at most 1.0 dB at tt | 0.025 | | | | met |
+| wake_us, power_down release to valid | at most 1.5 us | 1.07 | 1.07 | stops (1) | stops (1) | listed |
+| wake_tone_step_db | at most 1.0 dB | 0.065 | 0.081 | stops (1) | stops (1) | listed |
+| ota_gain_db at +/-0.3 V | at least 50 dB | 63.7 | 64.7 | 59.5 | 62.5 | met |
+| ota_gain_mismatch_db, 20 samples at tt | at least 50 dB | lowest 62.9 | | | | met |
+| ota_settling_ns to 0.2 % of 0.4 V, through the DAC | at most 20 ns | 10.3 | 11.7 | 12.4 | 7.7 | met |
+| ota_pm_differential_deg | at least 60 deg | 75.4 | 70.9 | 71.8 | 74.7 | met |
+| ota_pm_common_deg | at least 60 deg | 94.8 | 96.0 | 95.3 | 95.2 | met |
+| input_offset_mv, 30 samples at tt | reported | 2.4 (sigma) | | | | stretch |
+| bias_start_us | at most 1.0 us | 0.052 | 0.054 | 0.078 | 0.054 | met |
+| power_down_ua at 85 C, clock running | at most 5 uA | 0.82 (2) | | 0.26 | 3.34 | met |
+| power_mw while converting | at most 8.5 mW at tt | 2.13 (2) | | | | met |
 | model_sndr_db, model_agreement_db, image_dbc | | | | | | model not built, listed |
 | sequencer and flow rows | | | | | | not built, listed |
 
-1. The transient stops at 1.67 us with "timestep too small" under the bench's present options
-   (trapezoidal rule, xtrtol=7), so nothing is measured at ss_cold.
-2. The standard deviation of the 30 printed offsets, 2026-12-21 signoff run.
+The project's own rows, from the same run:
 
-DR6 of the design review asks for the CPU time of the whole-modulator run. With the present
-options it is 31 min at tt, and the run at ss_cold stops after 2.9 min; at trtol=1 it is
-52 min at ss_hot and ff_hot and over 52 min at tt and ss_cold, where it ran into the 60 min
-bench limit (`make bench BENCH=modulator`, 2026-12-21, runs sharing the machine). Everything that
-is missed or not built is listed with its reason in `signoff/pending`, which CI prints.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| comparator decision_errors (32, eight at 1 mV) | 0 | 0 | 0 | 0 | 0 | met |
+| comparator dac_bit_errors, dac_sign_errors | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| modulator dac_bit_errors (sets and slots) | 0 | 0 | 0 | stops (1) | stops (1) | listed |
+| phases nonoverlap_ns, true and complement | at least 0.5 ns | 0.60 | 0.67 | 1.00 | 0.61 | met |
+| phases enable_margin_ns, enable_hold_ns | 10, 0.5 ns | 22.4, 1.49 | 21.8, 2.07 | 22.1, 2.40 | 22.8, 1.25 | met |
+| phases slot_errors, first_phase_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 | met |
+| phases rail_excursion_mv | at most 50 mV | 115 | 104 | 106 | 107 | listed |
+| phases_skew skew_ps | at most 3 ps | 1.04 | 3.79 | 6.81 | 0.44 | listed |
+| phases_skew skew_ps, 30 samples at tt | at most 3 ps | worst 21.7 | | | | listed |
+| feedthrough quarter_line_dbc, 30 samples at tt | at most -76 dBc | worst -68.5 | | | | listed |
+| sampling third_order_dbc, ron_cs1_ps | -80 dBc, 50 ps at ss_cold | | -107.6, 34.5 | | | met |
+| sampling bootstrap_max_v | at most 1.32 V | 1.268 | 1.159 | 1.150 | 1.377 | listed |
+| ota cascode_margin_mv at +/-0.3 V | at least 0 | 27.6 | 15.0 | 23.2 | 43.2 | met |
+| sequencer_cosim outputs_left_high | 0 | 0 | 0 | 0 | 0 | met |
+
+1. The whole-modulator transient stops with "timestep too small, cause unrecorded" at 10.62 us
+   (ss_hot) and 11.06 us (ff_hot), before its record ends, so nothing is measured there.
+2. The power bench of that run stopped at 1.55 us at tt on the reference's bond-wire node. Commit
+   8056501 runs it at reltol=1e-3, and these two figures come from that bench alone on a clean
+   clone of 8056501 (`signoff sim signoff/porlune.toml power --corner tt`, 2026-12-21).
+
+The crossings of the ranges (fast and hot at 1.08 V, slow and cold at 1.32 V, and each process
+corner with the other end's passives) are in `doc/corners.rst`. Everything that is missed or not
+built is listed with its reason in `signoff/pending`, which CI prints.
+
+## CPU time
+
+CI prints the CPU time of the unit tests and the sign-off. The run above took 481 min, against
+the 200 min that would fit a two-core machine, and it is on the pending list. The long benches
+took, in CPU time a run on 8 shared cores:
+
+| Bench | Runs | CPU a run | Run |
+|---|---|---|---|
+| modulator | 4 corners | about 62 min at tt and 67 min at ss_cold; ss_hot and ff_hot stop | clean-clone sign-off, 2026-12-21 |
+| power | tt converting, three corners in power-down | 21 min converting, about 4 min in power-down | clean clone of 8056501, 2026-12-21 |
+| sampling | 4 corners | about 13 to 15 min | clean-clone sign-off, 2026-12-21 |
+| feedthrough | 30 samples at tt | about 1.5 min | clean-clone sign-off, 2026-12-21 |
+| ota | 4 corners and 30 samples | about 1.3 min | clean-clone sign-off, 2026-12-21 |
+| phases, phases_skew | 4 corners, and 30 samples of the skew | 0.8 min, 0.35 min | clean-clone sign-off, 2026-12-21 |
 
 ## Tools
 
@@ -70,11 +102,11 @@ The project needs these tools on the machine, and `.ci/run` checks for each of t
 ## Getting started
 
 ```
-make modulator     # whole modulator at tt: tone, wake and DAC-bit figures (about 35 min of CPU)
+make modulator     # whole modulator at tt: tone, wake and DAC-bit figures (about 60 min of CPU)
 make check         # unit tests, then the whole sign-off; this is what CI runs
 ```
 
-One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`. `make check` runs every bench at every corner in parallel and takes about 55 minutes on 8 cores, most of it in the whole-modulator and power runs.
+One bench at one corner runs with `make bench BENCH=ota CORNER=ss_cold`. Each run leaves its deck, log and figures under `build/signoff/`. `make check` runs every bench at every corner in parallel and took 82 minutes on 8 cores shared with other work, most of it in the whole-modulator runs. `make crossings` runs the shortest bench of each block at the crossings of the ranges, once and outside CI.
 
 ## Repository
 
