@@ -455,3 +455,36 @@ Netlist written by a script
 The three-slot resonator repeats one slot six times and one set four times, so its netlist is
 written by ``circuits/porlune_resonator1.py``, and a unit test checks that the committed netlist
 is what the script writes. Changes go into the script.
+
+Sign-off runs of 2026-12-21
+---------------------------
+
+Power bench stopped in the wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the final phase generator, the power bench's converting run at tt stopped with "timestep
+too small" on the reference's bond-wire node, at 1.9 us with gear at reltol=1e-3 and at 1.55 us
+with the modulator bench's numerics (clean-clone sign-off of commit 893d671). Both fall in the
+wake, with the kit-cell sequencer counting and the bias and OTAs starting. The trapezoidal rule
+at reltol=1e-3 runs through, and the bench now uses it (power at tt on a clean clone of 8056501:
+2.13 mW converting, 0.82 uA in power-down at 85 C). The hot runs stop before the release, because
+the power-down row is held at 85 C and the power row at 27 C, which took the bench from 34 min to
+about 25 min of CPU at tt.
+
+Whole modulator stopped at ss_hot and ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same sign-off the whole-modulator transient ran to the end at tt and ss_cold but stopped
+with "timestep too small, cause unrecorded" at 10.62 us at ss_hot and 11.06 us at ff_hot, short
+of the end of its record. No node is named. The power bench's cure, reltol=1e-3, is the next
+attempt, and its comparator bench already decides 1 mV at every corner with it; it was not run on
+the whole modulator before these notes were written. The rows are on the pending list.
+
+Faults at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings of the ranges found three faults that the locked corners miss: DAC latches that
+close before a slow comparator resolves when best-case passives shorten their rppd delay, a
+non-overlap of 0.47 ns at ss, 1.32 V and -20 C, and the OTA's top cascodes 7.9 mV into triode at
+ff, 1.08 V and 85 C. ``doc/corners.rst`` gives the runs. None is mended yet, and each is on the
+pending list.
