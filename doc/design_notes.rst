@@ -468,8 +468,7 @@ with the modulator bench's numerics (clean-clone sign-off of commit 893d671). Bo
 wake, with the kit-cell sequencer counting and the bias and OTAs starting. The trapezoidal rule
 at reltol=1e-3 runs through, and the bench now uses it (power at tt on a clean clone of 8056501:
 2.13 mW converting, 0.82 uA in power-down at 85 C). The hot runs stop before the release, because
-the power-down row is held at 85 C and the power row at 27 C, which took the bench from 34 min to
-about 25 min of CPU at tt.
+the power-down row is held at 85 C and the power row at 27 C, so only the run at 27 C converts.
 
 Whole modulator stopped at ss_hot and ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
