@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import MeasurementError, to_db  # noqa: E402
-from waveform import crossings, read_wrdata  # noqa: E402
+from waveform import phase_falls, read_wrdata  # noqa: E402
 
 COLUMNS = ["e1", "e2", "e3", "e4", "outp", "outn"]
 READ_BEFORE_FALL = 1.3e-9   # the opening switches kick the output at the E fall
@@ -19,13 +19,7 @@ NOMINAL_REFERENCE_V = 0.5 * 0.4 / 4.8
 
 def phase_outputs(waves, vdd):
     """Differential output read just before each E fall, one value a phase from phase 0."""
-    falls = np.sort(np.concatenate([crossings(waves["time"], waves[name], vdd / 2, -1) for name in COLUMNS[:4]]))
-    if falls.size < 3:
-        raise MeasurementError(f"only {falls.size} early phases fall")
-    spacing = np.diff(falls)
-    if spacing.max() > 1.1 * np.median(spacing) or spacing.min() < 0.9 * np.median(spacing):
-        raise MeasurementError("the early phases do not fall once a phase in turn")
-    instants = falls - READ_BEFORE_FALL
+    instants = phase_falls(waves, COLUMNS[:4], vdd, 3) - READ_BEFORE_FALL
     return np.interp(instants, waves["time"], waves["outp"] - waves["outn"])
 
 

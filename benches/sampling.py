@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import MeasurementError, bin_level_dbc, dft_amplitude  # noqa: E402
-from waveform import crossings, read_wrdata  # noqa: E402
+from waveform import crossings, phase_falls, read_wrdata  # noqa: E402
 
 PHASE = 23.3645e-9
 TONE_PHASES = 74           # then the sweep
@@ -51,14 +51,6 @@ def bootstrap_devices(slot, side):
         "D": (boot + "mid", f"late{slot}_b", boot + "foot", "vss"),
         "Y": (boot + "foot", sample_b, "vss", "vss"),
     }
-
-
-def early_falls(waves, vdd):
-    falls = np.sort(np.concatenate([crossings(waves["time"], waves[name], vdd / 2, -1) for name in COLUMNS[:4]]))
-    spacing = np.diff(falls)
-    if falls.size < RECORD or spacing.max() > 1.1 * np.median(spacing) or spacing.min() < 0.9 * np.median(spacing):
-        raise MeasurementError("the early phases do not fall once a phase in turn")
-    return falls
 
 
 def held(waves, slot, instants):
@@ -147,7 +139,7 @@ def bootstrap_stress(waves, vdd):
 
 
 def figures(waves, vdd):
-    falls = early_falls(waves, vdd)
+    falls = phase_falls(waves, COLUMNS[:4], vdd, RECORD)
     if falls.size < TONE_PHASES + SWEEP_PHASES:
         raise MeasurementError(f"{falls.size} phases, {TONE_PHASES + SWEEP_PHASES} needed")
     channel, bulk = bootstrap_stress(waves, vdd)

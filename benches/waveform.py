@@ -44,6 +44,17 @@ def first_crossing(time, value, level, direction, after=-np.inf):
     return times[0]
 
 
+def phase_falls(waves, names, vdd, least):
+    """Falls of the early phase lines in time order, checked to come once a phase in turn."""
+    falls = np.sort(np.concatenate([crossings(waves["time"], waves[name], vdd / 2, -1) for name in names]))
+    if falls.size < max(least, 3):
+        raise MeasurementError(f"only {falls.size} early phases fall, {least} needed")
+    spacing = np.diff(falls)
+    if spacing.max() > 1.1 * np.median(spacing) or spacing.min() < 0.9 * np.median(spacing):
+        raise MeasurementError("the early phases do not fall once a phase in turn")
+    return falls
+
+
 def levels_at(time, value, instants, threshold):
     """Logic level (1 or 0) of a waveform at each instant."""
     instants = np.asarray(instants)
