@@ -24,7 +24,7 @@ modulator: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# CROSSINGS OF THE RANGES, ONCE OUTSIDE CI (make crossings, about 40 min of CPU)
+# CROSSINGS OF THE RANGES, ONCE OUTSIDE CI
 CROSSING_BENCHES := bias phases ota comparator sampling feedthrough
 CROSSING_CORNERS := ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 crossings: all
