@@ -57,7 +57,10 @@ Rtemperature temperature 0 1k
 .control
 save i(vdd) v(valid) v(temperature) @r.xmod.rrail_bias[i] @r.xmod.rrail_phases[i] @r.xmod.rrail_logic[i]
 + @r.xmod.rrail_r1[i] @r.xmod.rrail_r2[i] @r.xmod.rrail_comparator[i] @r.xmod.rrail_dac[i] @r.xmod.rrail_buffers[i]
-tran 1n 1.05u
+* One transient serves both rows: it pauses after the power-down window, and only a cool run
+* goes on to convert.
+stop when time > 1.05u
+tran 1n 3.5u
 let hot = v(temperature)[0] gt 50
 
 * POWER-DOWN, HALF A MICROSECOND BEFORE THE RELEASE
@@ -91,7 +94,8 @@ echo "down_buffers_ua = $&down_buffers_ua"
 
 * CONVERTING, ONE MICROSECOND FROM 0.2 US AFTER VALID
 if hot = 0
-tran 1n 3.5u
+delete all
+resume
 let half = supply/2
 meas tran tvalid when v(valid)=$&half rise=1
 let start = tvalid + 0.2u

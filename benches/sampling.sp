@@ -93,7 +93,10 @@ cset_an dacan 0 150f
 cset_bp dacbp 0 150f
 cset_bn dacbn 0 150f
 
-.options rshunt=1e10
+* Against the configuration's gear at reltol=1e-4, the trapezoidal rule at 1e-3 reads the same
+* on-resistance and bootstrap voltages within 0.5 % and 3 mV at ss_cold and ff_hot, and a third
+* order 12 dB lower, in half the time. Both are far below the row.
+.options rshunt=1e10 method=trap reltol=1e-3
 
 .control
 set num_threads=1

@@ -313,6 +313,14 @@ time goes: 9147 time points, 17 % of them rejected, 4.3 Newton iterations a poin
 the CPU in loading the devices. A looser vntol left the iterations where they were and gear at
 reltol=2e-3 took 1.3 times as many. The miss is on the pending list.
 
+Three more attempts on the same 2.5 us run at tt (scratch mod_p, 2026-12-21) found no numerics
+that the comparator bench accepts. An xtrtol of 14 took 6676 time points instead of 9480 and 19 %
+less CPU, and 20 took 5940 points, but the Newton iterations stayed near 32000 either way. The
+comparator bench with the same truncation tolerance then decided one to six of its inputs wrongly
+at every corner (scratch cmp_t, 2026-12-21), because the StrongARM's regeneration again fell into
+long steps. An abstol of 0.1 nA or 1 nA left the iterations where they were. What remains is
+fewer devices and fewer separate edges a sample.
+
 Power bench stopped after the release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
