@@ -318,8 +318,15 @@ that the comparator bench accepts. An xtrtol of 14 took 6676 time points instead
 less CPU, and 20 took 5940 points, but the Newton iterations stayed near 32000 either way. The
 comparator bench with the same truncation tolerance then decided one to six of its inputs wrongly
 at every corner (scratch cmp_t, 2026-12-21), because the StrongARM's regeneration again fell into
-long steps. An abstol of 0.1 nA or 1 nA left the iterations where they were. What remains is
-fewer devices and fewer separate edges a sample.
+long steps. An abstol of 0.1 nA or 1 nA left the iterations where they were, and a largest step
+of 3 ns instead of 1 ns saved 7 % of them. Within a sample the time points crowd into the 6 ns
+around each phase change (about 75 of 94), where the comparator, the DAC latches, the slot
+switches and the phase edges all move (scratch mod_p6, 2026-12-21). What remains is fewer devices
+and fewer separate edges a sample.
+
+The ota bench's transient holds about 1500 time points spread over its whole 350 ns, and the
+trapezoidal rule cut its CPU by 5 % and a 5 ns largest step by nothing (scratch ota_t and ota_r2,
+2026-12-21).
 
 Power bench stopped after the release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
