@@ -490,9 +490,12 @@ Whole modulator stopped at ss_hot and ff_hot
 
 In the same sign-off the whole-modulator transient ran to the end at tt and ss_cold but stopped
 with "timestep too small, cause unrecorded" at 10.62 us at ss_hot and 11.06 us at ff_hot, short
-of the end of its record. No node is named. The power bench's cure, reltol=1e-3, is the next
-attempt, and its comparator bench already decides 1 mV at every corner with it; it was not run on
-the whole modulator before these notes were written. The rows are on the pending list.
+of the end of its record. No node is named. With the power bench's cure, reltol=1e-3, both ran to
+the end in about 90 min of CPU each on a loaded machine and read tone errors of 0.007 and 0.014
+dB, wake in 1.07 us, wake steps of 0.019 and 0.005 dB and no DAC bit error (scratch mod_q, ss_hot
+and ff_hot, 2026-12-21). The options file now tightens reltol to 1e-3 above 50 C only, because
+at tt and ss_cold that would cost about half as much CPU again, and the comparator bench takes
+the same rule.
 
 Faults at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -500,5 +503,27 @@ Faults at the crossings
 The crossings of the ranges found three faults that the locked corners miss: DAC latches that
 close before a slow comparator resolves when best-case passives shorten their rppd delay, a
 non-overlap of 0.47 ns at ss, 1.32 V and -20 C, and the OTA's top cascodes 7.9 mV into triode at
-ff, 1.08 V and 85 C. ``doc/corners.rst`` gives the runs. None is mended yet, and each is on the
-pending list.
+ff, 1.08 V and 85 C. ``doc/corners.rst`` gives the runs. The last two are not mended yet and
+are on the pending list.
+
+DAC latch followed the passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.08 V and -20 C with best-case passives, four DAC latches closed on the old bit and two
+DAC steps took the wrong sign (comparator, ss_cold_bcs, 2026-12-21). The latch delay came from
+rppd and cap_cmim, which best-case passives shortened to 1.71 ns, while the slow transistors kept
+the comparator's bit as late as 2.83 ns. Its comment said about 1 ns, and it measured 2.3 ns at
+ss_cold and 1.6 ns at tt. A weak 0.15/0.5 inverter now charges the gates of a long inverter in
+each set, and the latch closes about 4.5 ns after the strobe at ss_cold and ss_cold_bcs, at least
+2.2 ns after the latest bit. The delay follows supply and temperature but only weakly the
+process (1.3 times from ss_cold to ff_hot against 3 times for the comparator), so the margin at
+the slow corners carries it. The comparator bench reads no error at the four corners and the
+four crossings, the ota bench's settling moves by 0.01 ns, and the DAC draws about 6 uA more
+while running from the long inverter's gate charge (comparator and ota, eight and four runs,
+2026-12-21). A first restoring inverter of 4/1 and 8/1 drew 13 uA more from its crowbar current.
+
+The ota bench's operating point, which allows source stepping only, failed at ss_cold with the
+same chain placed at the top of each timing block ("trouble with node xbias.disable"), and
+passed with the chain placed after the transfer devices. Unchanged circuits with an unused copy
+of the chain failed the same way, so it is the solver's order and not a floating node. The
+operating point of that bench is on a knife edge, and the pending list keeps it.
