@@ -150,7 +150,7 @@ for s in range(3):
     L += inv(f"release{s}", f"release{s}", f"release{s}_b", 2, 4)
     L += inv(f"late{s}_b", f"late{s}_b", f"sample{s}", 2, 4)
     L += inv(f"late{s}", f"late{s}", f"late{s}_b", 2, 4)
-    L += inv(f"hold{s}_b", f"hold{s}_b", f"late{s}", 1, 2)
+    L += inv(f"hold{s}_b", f"hold{s}_b", f"late{s}", 4, 8)  # drives the wide low-plate holds
     L.append("")
 
 L.append("* INPUT SLOTS")
@@ -159,7 +159,9 @@ L.append("* see the boosted plate sit on it. The gate pull-down is a cascode pai
 L.append("* boosted plate, so neither device holds more than the input swing from drain to source. The")
 L.append("* pull-down conducts only while the inverted sample line and its late copy are both high, so it")
 L.append("* never meets the capacitor on the gate. The low plate is held at ground until the capacitor has")
-L.append("* reached the gate, since a floating low plate follows that charge sharing below ground.")
+L.append("* reached the gate, since a floating low plate follows that charge sharing below ground. The hold")
+L.append("* is wide because the charge that it returns to the plate drags the plate below ground by the")
+L.append("* hold's own drop.")
 L.append("")
 for s in range(3):
     prev = (s - 1) % 3
@@ -176,14 +178,15 @@ for s in range(3):
         L.append(n(f"F{s}{side.upper()}", f"{bo}_low", f"{bo}_gate", pin, 2))
         L.append(p(f"H{s}{side.upper()}", f"{bo}_gate", f"{bo}_pgate", f"{bo}_high", 4, bulk=f"{bo}_high"))
         L.append(p(f"C{s}{side.upper()}", f"{bo}_high", f"{bo}_gate", "vdd", 2, bulk=f"{bo}_high"))
-        L.append(n(f"L{s}{side.upper()}", f"{bo}_low", f"hold{s}_b", "vss", 6,
-                   note="holds the low plate until the input switch's copy takes it" if first else None))
+        L.append(n(f"L{s}{side.upper()}", f"{bo}_low", f"hold{s}_b", "vss", 24,
+                   note="wide, so the charge returned to the low plate leaves it within 15 mV of ground" if first else None))
         L.append(p(f"U{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", "vdd", 1))
-        L.append(n(f"K{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", f"{bo}_low", 1))
+        L.append(n(f"K{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", f"{bo}_low", 1, l=0.25,
+                   note="long, a faster fall let the boosted plate's drop pull this gate below ground" if first else None))
         L.append(n(f"J{s}{side.upper()}", f"{bo}_pgate", f"{bo}_gate", f"{bo}_low", 1))
-        L.append(n(f"P{s}{side.upper()}", f"{bo}_gate", f"{bo}_high", f"{bo}_upper", 2,
-                   note="gate rides the boosted plate" if first else None))
-        L.append(n(f"Q{s}{side.upper()}", f"{bo}_upper", "vdd", f"{bo}_mid", 2))
+        L.append(n(f"P{s}{side.upper()}", f"{bo}_gate", f"{bo}_high", f"{bo}_upper", 4,
+                   note="gate rides the boosted plate, 4 um with Q to hold the gate near ground under input steps" if first else None))
+        L.append(n(f"Q{s}{side.upper()}", f"{bo}_upper", "vdd", f"{bo}_mid", 4))
         L.append(n(f"D{s}{side.upper()}", f"{bo}_mid", f"late{s}_b", f"{bo}_foot", 2,
                    note="on only once the capacitor has let go of the gate" if first else None))
         L.append(n(f"Y{s}{side.upper()}", f"{bo}_foot", f"sample{s}_b", "vss", 2,
