@@ -11,7 +11,7 @@
 * from 0.1 to 1.1 V at a fixed slope, so every slot tracks every part of the swing within twelve
 * phases. Its lag across the switch gives Ron x CS1, and its extremes load the bootstraps most.
 .param th=23.3645n period={4*th} edge=0.2n early=0.3n
-.param tone={17/(64*th)} tsweep={74*th} sweep={4*th}
+.param tone={17/(64*th)} tsweep={74*th} sweep={4*th} tstart={tsweep - 20/tone}
 
 * SUPPLY, BIAS AND REFERENCES
 vdd vdd 0 {vdd}
@@ -69,8 +69,9 @@ vslot2_even slot2_even 0 pulse(0 {vdd} {4.5*th} {edge} {edge} {2*th-edge} {6*th}
 * INPUT, BIT AND RESET
 * -6 dBFS, 0.5 V differential peak, then the full-scale triangle, each side through 50 ohm.
 * Reset stays high, so the loop holds still while every slot samples, holds and transfers in
-* its turn. The bit alternates.
-binp inp_source 0 v='time < {tsweep} ? 0.6 + 0.25 * sin(2 * pi * {tone} * time)
+* its turn. The bit alternates. The tone is timed to cross mid-rail rising as the triangle
+* starts, because a step there kicked the held gates below ground through the switch overlap.
+binp inp_source 0 v='time < {tsweep} ? 0.6 + 0.25 * sin(2 * pi * {tone} * (time - {tstart}))
 + : 0.6 + 0.5 * (2 / pi) * asin(sin(2 * pi * (time - {tsweep}) / {sweep}))'
 binn inn_source 0 v='1.2 - v(inp_source)'
 rinp inp_source inp 50
