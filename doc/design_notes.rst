@@ -428,6 +428,22 @@ that last design range from -81.4 to -69.1 dBc, against -76 dBc (scratch feedthr
 charge left on the hub that remains. The next arrangement must keep that charge off the hub. The
 miss is on the pending list.
 
+A three-sigma threshold step on one steering device read -74.3 dBc, while a three-sigma length
+step read -89.2 dBc and slowing its gate through 3 or 8 kohm did not help (scratch feedthrough
+runs, 2026-12-21). The charge that the last steering device to open leaves on the hub follows its
+threshold, and in P2 and P4 that is a different device. The wide steering (now 6/0.2, for less
+threshold spread at the same resistance) opens on P while a 1.5/0.2 copy still ties each feedback
+capacitor to its hub, and the copy opens on a split line about 0.3 ns later, made by a weak
+pull-up and an inverter for each P line. The output switches follow the split line. A 0.5 um copy
+on the late line gained nothing, because it opened while the wide gate was still falling. With
+24 more transistors, three sigmas of threshold read -90.9 dBc on the wide device and -87.4 dBc on
+the copy. The nominal line rose from -90.9 to -85.1 dBc, and over 30 samples the worst is
+-74.1 dBc with 29 within -76 dBc, against -68.5 dBc and 14 before (feedthrough, 30 samples at tt,
+2026-12-21). The worst sample raises both sets' growth alike, which points to a cause that the
+sets share and that is not found yet. At ss_cold the copy opens about 0.15 ns before the next
+hub reset closes. The ota bench at ss_hot reads 13.6 ns of settling instead of 12.5 ns, because
+the output switches now follow the later split line.
+
 Alternating DAC bits rang the resonator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -463,6 +479,26 @@ until the capacitor reaches the gate, brought ss_cold to 1.16 V. At ff_hot the l
 full-swing gate nodes at 1.32 V (scratch sampling runs, 2026-12-21). The gate-to-bulk voltages of
 the boosted devices reach 2.2 V on the common substrate and are not counted in the figure. The
 miss is on the pending list.
+
+At ff_hot the worst device was then the low-side switch at the start of a track, 1.377 V from
+drain to source at 281 ns. The gate pull-down of the PMOS switch drops the PMOS gate onto the low
+plate, and the low plate sat 48 mV below ground from the IR drop across the 6 um hold while the
+capacitor charged the gate. A 24 um hold with a 4/8 driver keeps the low plate within 15 mV of
+ground, a 0.25 um long pull-down slows that fall, and a 4 um cascode pull-down pair lets the held
+gate dip less under input steps. That read 1.364 V at ff_hot, and 1.145 V, -105.6 dBc and 36.2 ps
+at ss_cold (sampling, ff_hot and ss_cold, 2026-12-21). A smaller pull-up switch (1.425 V), a long
+pull-down with a 12 um hold (1.368 V) and a slow sample line (1.356 V, but the fs/4 line went from
+-91.8 to -88.1 dBc, because that line also drives the next slot's switches) were tried and
+dropped.
+
+Part of what was left came from the sampling bench itself. The input jumped 0.2 V in no time
+where the tone gave way to the triangle, and that step kicked a held gate 31 to 42 mV below
+ground through the switch's overlap. The tone now crosses mid-rail rising as the triangle starts,
+and the bench reads 1.353 V at ff_hot and 1.141 V at ss_cold (sampling, 2026-12-21). What remains
+are 15 to 35 mV overshoots of the sample, hold and late lines and the PMOS gate node, each shorter
+than 100 ps, and the stack of the pull-down floating briefly at the start of a track. At 1.32 V
+the row leaves no room for any of them, and it stays on the pending list after these three
+attempts.
 
 Netlist written by a script
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
