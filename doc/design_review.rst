@@ -188,7 +188,8 @@ the fix that was built. Each fault below names the test or run that covers it no
        50 min a corner.
      - high
      - One set of numerics for the modulator and comparator benches, shown to decide 1 mV at every
-       corner. No node of the phase generator floats.
+       corner, with reltol tightened to 1e-3 above 50 C, where the run otherwise stopped. No node
+       of the phase generator floats.
      - comparator bench (decision_errors), phases bench (rail_excursion_mv), CPU time printed by CI
      - numerics fixed; floating nodes and CPU time open, listed
    * - DR17
