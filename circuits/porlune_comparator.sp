@@ -21,7 +21,7 @@ XMclock_na clock any vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 XMclock_nb clock any_slow vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * STRONGARM
-XMtail tail clock vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ resolves 1 mV inside the 1.1 ns gap at ss_cold
+XMtail tail clock vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ its outputs part on 1 mV inside the 1.1 ns gap at ss_cold
 XMinput_p drain_p inp tail vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ long enough to conduct at 0.6 V, ss_cold
 XMinput_n drain_n inn tail vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMlatch_pn out_p out_n drain_p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
