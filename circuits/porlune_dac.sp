@@ -2,10 +2,15 @@
 + slot0_even slot0_odd slot1_even slot1_odd slot2_even slot2_odd dac0p dac0n dac1p dac1n dac2p dac2n dacap dacan dacbp dacbn
 
 * SET A TIMING
-* The latch closes about 3.5 ns into the charging phase at ss_cold, after the slowest 1 mV
-* decision, and the reference switches close just after it. They open when the phase ends and the
-* latch opens a few nanoseconds later, so the next decision never reaches a closed switch. The
-* delay is built from transistors, so best-case passives cannot shorten it below the comparator.
+* The reference switches close a nanosecond into the charging phase, once the comparator has
+* resolved, and open when the phase ends. The latch closes just before them and opens again a
+* nanosecond after they have opened, so the next decision never reaches a closed switch.
+XRdelay_a odd odd_slow_a vss rppd w=0.5u l=70.0u  $ with the capacitor, about 1 ns
+XCdelay_a odd_slow_a vss cap_cmim w=5.2u l=5.2u
+XMlate_a_n_p late_a_n odd_slow_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlate_a_n_n late_a_n odd_slow_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMlate_a_p late_a late_a_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlate_a_n late_a late_a_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMhold_a_pa hold_a_stack oddb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMhold_a_pb hold_a late_a_n hold_a_stack vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMhold_a_na hold_a oddb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -16,12 +21,6 @@ XMtransfer_a_n_p transfer_a_n even vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad
 XMtransfer_a_n_n transfer_a_n even vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtransfer_a_p transfer_a evenb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtransfer_a_n transfer_a evenb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdelay_a_p odd_slow_a_n odd vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdelay_a_n odd_slow_a_n odd vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ weak, so the gates of late_a set the delay
-XMlate_a_p late_a odd_slow_a_n vdd vdd sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ long for its gate load and little current while its input slews
-XMlate_a_n late_a odd_slow_a_n vss vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMlate_a_n_p late_a_n late_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMlate_a_n_n late_a_n late_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SET A BIT LATCH
 XMbit_a_pass_n bit_a late_a_n bit vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -46,6 +45,12 @@ XMshort_a_n dacap transfer_a dacan vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p
 XMshort_a_p dacap transfer_a_n dacan vdd sg13_lv_pmos w=10u l=0.2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * SET B TIMING
+XRdelay_b even even_slow_b vss rppd w=0.5u l=70.0u
+XCdelay_b even_slow_b vss cap_cmim w=5.2u l=5.2u
+XMlate_b_n_p late_b_n even_slow_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlate_b_n_n late_b_n even_slow_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMlate_b_p late_b late_b_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMlate_b_n late_b late_b_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMhold_b_pa hold_b_stack evenb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMhold_b_pb hold_b late_b_n hold_b_stack vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMhold_b_na hold_b evenb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -56,12 +61,6 @@ XMtransfer_b_n_p transfer_b_n odd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=
 XMtransfer_b_n_n transfer_b_n odd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMtransfer_b_p transfer_b oddb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtransfer_b_n transfer_b oddb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdelay_b_p even_slow_b_n even vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdelay_b_n even_slow_b_n even vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMlate_b_p late_b even_slow_b_n vdd vdd sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMlate_b_n late_b even_slow_b_n vss vss sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMlate_b_n_p late_b_n late_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMlate_b_n_n late_b_n late_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SET B BIT LATCH
 XMbit_b_pass_n bit_b late_b_n bit vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,9 +1,7 @@
 """Writes circuits/porlune_resonator1.sp: python3 circuits/porlune_resonator1.py circuits/porlune_resonator1.sp"""
 import sys
 
-STEER = 6.0          # steering width in um, carries the feedback current
-SPLIT = 1.5          # width in um of the steering copy that lets go last
-STEER_LENGTH = 0.2   # both steering devices, for a tighter threshold than at 0.13 um
+STEER = 4.0          # steering width in um; its charge mismatch sets the fs/4 line
 
 def mos(name, d, g, s, b, kind, w, l, ng=1, note=None):
     if ng == 1:
@@ -103,44 +101,28 @@ L.append("* FEEDBACK SWITCHES")
 L.append("* Each set meets each virtual ground through one switch that serves both of its phases, and the")
 L.append("* straight and crossed steering sits behind it. The charge that the shared switch leaves in the")
 L.append("* loop is then the same in both phases of a set, so its mismatch has no fs/4 pattern.")
-L.append("* The steering device that separates a feedback capacitor from the hub last leaves a charge on")
-L.append("* the hub that follows its threshold, and that device differs between P2 and P4. The wide")
-L.append("* steering therefore opens on P while a small copy still ties the capacitor to the hub, and the")
-L.append("* copy opens on the split line once the wide gate is down, so only the copy's mismatch is left.")
-L.append("* The hub is returned to VCMI while the other set works, so the share left on it is dropped")
-L.append("* instead of reaching the loop in the set's next phase.")
+L.append("* The steering opens on P, after the hub has let go, and leaves part of its charge on the hub.")
+L.append("* The hub is returned to VCMI while the other set works, so that share is dropped instead of")
+L.append("* reaching the loop in the set's next phase.")
 for st, early, idle, ps_, px in (("a", "early_even", "odd", "p2", "p4"), ("b", "early_odd", "even", "p1", "p3")):
     note = "low Ron at VCMI, opens first"
     L.append(n(f"VG{st.upper()}P", f"hub_{st}p", early, "vgp", 12, note=note))
     L.append(n(f"VG{st.upper()}N", f"hub_{st}n", early, "vgn", 12))
     sg, xg = ps_, px
-    L.append(n(f"ST{st.upper()}PS", f"hub_{st}p", sg, f"cf_{st}p_top", STEER, STEER_LENGTH,
-               note="same Ron as 4/0.13"))
-    L.append(n(f"ST{st.upper()}NS", f"hub_{st}n", sg, f"cf_{st}n_top", STEER, STEER_LENGTH))
-    L.append(n(f"ST{st.upper()}PX", f"hub_{st}p", xg, f"cf_{st}n_top", STEER, STEER_LENGTH))
-    L.append(n(f"ST{st.upper()}NX", f"hub_{st}n", xg, f"cf_{st}p_top", STEER, STEER_LENGTH))
-    L.append(n(f"SL{st.upper()}PS", f"hub_{st}p", sg + "_split", f"cf_{st}p_top", SPLIT, STEER_LENGTH,
-               note="small, its threshold mismatch sets the fs/4 line"))
-    L.append(n(f"SL{st.upper()}NS", f"hub_{st}n", sg + "_split", f"cf_{st}n_top", SPLIT, STEER_LENGTH))
-    L.append(n(f"SL{st.upper()}PX", f"hub_{st}p", xg + "_split", f"cf_{st}n_top", SPLIT, STEER_LENGTH))
-    L.append(n(f"SL{st.upper()}NX", f"hub_{st}n", xg + "_split", f"cf_{st}p_top", SPLIT, STEER_LENGTH))
+    L.append(n(f"ST{st.upper()}PS", f"hub_{st}p", sg, f"cf_{st}p_top", STEER, note="small, its charge mismatch sets the fs/4 line"))
+    L.append(n(f"ST{st.upper()}NS", f"hub_{st}n", sg, f"cf_{st}n_top", STEER))
+    L.append(n(f"ST{st.upper()}PX", f"hub_{st}p", xg, f"cf_{st}n_top", STEER))
+    L.append(n(f"ST{st.upper()}NX", f"hub_{st}n", xg, f"cf_{st}p_top", STEER))
     L.append(n(f"HR{st.upper()}P", f"hub_{st}p", idle, "vcmi", 1))
     L.append(n(f"HR{st.upper()}N", f"hub_{st}n", idle, "vcmi", 1))
 L.append("")
 
-L.append("* SPLIT AND OUTPUT SWITCH TIMING")
-L.append("* The split line falls about 0.3 ns after its P line, through a weak pull-up, so that the wide")
-L.append("* steering's gate is down and the hub has followed the capacitor before the small copy opens.")
-L.append("* The copy must open before the next phase closes the hub reset, which leaves about 0.15 ns at")
-L.append("* ss_cold in the feedthrough bench. The output switches open two gates after the split line,")
-L.append("* once every steering device is off. Opened together, their charge moved the floating feedback")
-L.append("* capacitor while the steering still tied it to the hub, and the hub kept a share of the state")
-L.append("* that is not negated.")
+L.append("* OUTPUT SWITCH TIMING")
+L.append("* The output switches open two gates after their P line falls, once the steering behind the shared")
+L.append("* switch is off. Opened together, their charge moved the floating feedback capacitor while the")
+L.append("* steering still tied it to the hub, and the hub kept a share of the state that is not negated.")
 for k in range(1, 5):
-    L.append(p(f"p{k}_split_b_p", f"p{k}_split_b", f"p{k}", "vdd", 0.4, note="weak, sets the split delay" if k == 1 else None))
-    L.append(n(f"p{k}_split_b_n", f"p{k}_split_b", f"p{k}", "vss", 4))
-    L += inv(f"p{k}_split", f"p{k}_split", f"p{k}_split_b", 4, 8)
-    L += inv(f"p{k}_late_b", f"p{k}_late_b", f"p{k}_split", 4, 8)
+    L += inv(f"p{k}_late_b", f"p{k}_late_b", f"p{k}", 4, 8)
     L += inv(f"p{k}_late", f"p{k}_late", f"p{k}_late_b", 4, 8)
 L.append("")
 
@@ -168,7 +150,7 @@ for s in range(3):
     L += inv(f"release{s}", f"release{s}", f"release{s}_b", 2, 4)
     L += inv(f"late{s}_b", f"late{s}_b", f"sample{s}", 2, 4)
     L += inv(f"late{s}", f"late{s}", f"late{s}_b", 2, 4)
-    L += inv(f"hold{s}_b", f"hold{s}_b", f"late{s}", 4, 8)  # drives the wide low-plate holds
+    L += inv(f"hold{s}_b", f"hold{s}_b", f"late{s}", 1, 2)
     L.append("")
 
 L.append("* INPUT SLOTS")
@@ -177,9 +159,7 @@ L.append("* see the boosted plate sit on it. The gate pull-down is a cascode pai
 L.append("* boosted plate, so neither device holds more than the input swing from drain to source. The")
 L.append("* pull-down conducts only while the inverted sample line and its late copy are both high, so it")
 L.append("* never meets the capacitor on the gate. The low plate is held at ground until the capacitor has")
-L.append("* reached the gate, since a floating low plate follows that charge sharing below ground. The hold")
-L.append("* is wide because the charge that it returns to the plate drags the plate below ground by the")
-L.append("* hold's own drop.")
+L.append("* reached the gate, since a floating low plate follows that charge sharing below ground.")
 L.append("")
 for s in range(3):
     prev = (s - 1) % 3
@@ -196,15 +176,14 @@ for s in range(3):
         L.append(n(f"F{s}{side.upper()}", f"{bo}_low", f"{bo}_gate", pin, 2))
         L.append(p(f"H{s}{side.upper()}", f"{bo}_gate", f"{bo}_pgate", f"{bo}_high", 4, bulk=f"{bo}_high"))
         L.append(p(f"C{s}{side.upper()}", f"{bo}_high", f"{bo}_gate", "vdd", 2, bulk=f"{bo}_high"))
-        L.append(n(f"L{s}{side.upper()}", f"{bo}_low", f"hold{s}_b", "vss", 24,
-                   note="wide, so the charge returned to the low plate leaves it within 15 mV of ground" if first else None))
+        L.append(n(f"L{s}{side.upper()}", f"{bo}_low", f"hold{s}_b", "vss", 6,
+                   note="holds the low plate until the input switch's copy takes it" if first else None))
         L.append(p(f"U{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", "vdd", 1))
-        L.append(n(f"K{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", f"{bo}_low", 1, l=0.25,
-                   note="long, a faster fall let the boosted plate's drop pull this gate below ground" if first else None))
+        L.append(n(f"K{s}{side.upper()}", f"{bo}_pgate", f"sample{s}", f"{bo}_low", 1))
         L.append(n(f"J{s}{side.upper()}", f"{bo}_pgate", f"{bo}_gate", f"{bo}_low", 1))
-        L.append(n(f"P{s}{side.upper()}", f"{bo}_gate", f"{bo}_high", f"{bo}_upper", 4,
-                   note="gate rides the boosted plate, 4 um with Q to hold the gate near ground under input steps" if first else None))
-        L.append(n(f"Q{s}{side.upper()}", f"{bo}_upper", "vdd", f"{bo}_mid", 4))
+        L.append(n(f"P{s}{side.upper()}", f"{bo}_gate", f"{bo}_high", f"{bo}_upper", 2,
+                   note="gate rides the boosted plate" if first else None))
+        L.append(n(f"Q{s}{side.upper()}", f"{bo}_upper", "vdd", f"{bo}_mid", 2))
         L.append(n(f"D{s}{side.upper()}", f"{bo}_mid", f"late{s}_b", f"{bo}_foot", 2,
                    note="on only once the capacitor has let go of the gate" if first else None))
         L.append(n(f"Y{s}{side.upper()}", f"{bo}_foot", f"sample{s}_b", "vss", 2,
