@@ -133,17 +133,15 @@ Results
      - -83.3
      - not run
 
-Three crossings find faults that the locked corners do not show. The first is mended, and the
-other two are on the pending list.
+Three crossings find faults that the locked corners do not show, and each is on the pending list.
 
 - At ss_cold_bcs the comparator still decides right but takes 2.83 ns to resolve 1 mV, while the
-  DAC's latch timing came from an rppd and cap_cmim delay that best-case passives make short.
-  Four DAC latches closed on the old bit, and two steps then had the wrong sign. The latch now
-  closes on a gate chain, about 4.5 ns after the strobe at ss_cold and ss_cold_bcs, and the
-  comparator bench reads no decision, latch or sign error at the four corners and the four
-  crossings (comparator, eight runs, 2026-12-21). The table above holds the runs before the
-  change. The case is not a row that CI runs, because a corner added to the configuration runs
-  every row at it, and it stays on the pending list for that reason.
+  DAC's latch timing comes from an rppd and cap_cmim delay that best-case passives make short.
+  Four DAC latches close on the old bit, and two steps then have the wrong sign. A DAC whose
+  latch closes on a gate chain, about 4.5 ns after the strobe at ss_cold and ss_cold_bcs, reads no
+  decision, latch or sign error at the four corners and the four crossings (comparator, eight
+  runs, 2026-12-21). It is not in the committed design yet, because the whole modulator with it
+  and two other changes stopped at tt (see the design notes).
 - At ss_cold_high the gap between a phase line and the next one's complement falls to 0.47 ns
   against 0.5 ns. The fast supply shortens the pulse that sets it while the cold, slow devices
   keep the line edges slow.

@@ -442,7 +442,8 @@ the copy. The nominal line rose from -90.9 to -85.1 dBc, and over 30 samples the
 2026-12-21). The worst sample raises both sets' growth alike, which points to a cause that the
 sets share and that is not found yet. At ss_cold the copy opens about 0.15 ns before the next
 hub reset closes. The ota bench at ss_hot reads 13.6 ns of settling instead of 12.5 ns, because
-the output switches now follow the later split line.
+the output switches now follow the later split line. The steering copy is on branch quarter and
+not in the committed design, for the same stop of the whole modulator at tt.
 
 Alternating DAC bits rang the resonator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -498,7 +499,8 @@ and the bench reads 1.353 V at ff_hot and 1.141 V at ss_cold (sampling, 2026-12-
 are 15 to 35 mV overshoots of the sample, hold and late lines and the PMOS gate node, each shorter
 than 100 ps, and the stack of the pull-down floating briefly at the start of a track. At 1.32 V
 the row leaves no room for any of them, and it stays on the pending list after these three
-attempts.
+attempts. The resizing is on branch r1 and not in the committed design, for the same stop of
+the whole modulator at tt. The bench's input timing is committed.
 
 Netlist written by a script
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -533,14 +535,26 @@ and ff_hot, 2026-12-21). The options file now tightens reltol to 1e-3 above 50 C
 at tt and ss_cold that would cost about half as much CPU again, and the comparator bench takes
 the same rule.
 
+Whole modulator stopped at tt with three block changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the gate-chain DAC latch, the bootstrap resizing and the steering copy merged, the whole
+modulator stopped at tt at 4.92 us with "timestep too small, cause unrecorded" and a step of
+1.25e-21 s, right on a rising clock edge (modulator, tt, clean-clone CI run of 3dd588f,
+2026-12-21). No device or node is named, as at ss_hot and ff_hot before. That suggests the step
+control around the clock edge, where the d_cosim sequencer's input bridge sees its clock cross,
+rather than a circuit node, but it is not shown yet. The three changes went back to their branches, so that the
+committed netlists are those whose whole-modulator runs reached the end at every corner. They
+return once the stop is understood, each with a whole-modulator run at every corner.
+
 Faults at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The crossings of the ranges found three faults that the locked corners miss: DAC latches that
 close before a slow comparator resolves when best-case passives shorten their rppd delay, a
 non-overlap of 0.47 ns at ss, 1.32 V and -20 C, and the OTA's top cascodes 7.9 mV into triode at
-ff, 1.08 V and 85 C. ``doc/corners.rst`` gives the runs. The last two are not mended yet and
-are on the pending list.
+ff, 1.08 V and 85 C. ``doc/corners.rst`` gives the runs. A fix of the first is on a branch (see
+below), and all three are on the pending list.
 
 DAC latch followed the passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -562,4 +576,6 @@ The ota bench's operating point, which allows source stepping only, failed at ss
 same chain placed at the top of each timing block ("trouble with node xbias.disable"), and
 passed with the chain placed after the transfer devices. Unchanged circuits with an unused copy
 of the chain failed the same way, so it is the solver's order and not a floating node. The
-operating point of that bench is on a knife edge, and the pending list keeps it.
+operating point of that bench is on a knife edge, and the pending list keeps it. The gate-chain
+latch is on branch dac and not in the committed design, because the whole modulator with it and
+the two first-resonator changes below stopped at tt.
