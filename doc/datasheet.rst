@@ -106,10 +106,7 @@ Characteristics
 
 The figures come from the schematic, at the corners of the specification: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They come from the
-sign-off run of 2026-12-21 on a clean clone of commit 893d671, except the power and power-down
-rows at tt, which come from the power bench alone on a clean clone of commit 8056501. The
-whole-modulator transient does not yet run to the end at ss_hot and ff_hot, so the tone and wake
-maxima are over tt and ss_cold only.
+sign-off run of 2026-12-21 on a clean clone of commit 20567c2.
 
 .. list-table::
    :header-rows: 1
@@ -194,5 +191,4 @@ maxima are over tt and ss_cold only.
      - dBc
 
 The set A to set B skew exceeds its 3 ps budget at ss_cold and ss_hot and over mismatch, and the
-fs/4 line misses its -76 dBc budget at 16 of 30 samples. Both are open design items, as are the
-whole-modulator runs at ss_hot and ff_hot.
+fs/4 line misses its -76 dBc budget at 16 of 30 samples. Both are open design items.
