@@ -7,7 +7,7 @@
 
 * The whole modulator stopped with "timestep too small" after 10.6 us at ss_hot and 11.06 us at
 * ff_hot at reltol=1.5e-3, and ran through at 1e-3. The cooler corners keep the looser setting,
-* which takes two thirds of the CPU time.
+* which takes about three quarters of the CPU time.
 .control
 if $temp > 50
   option reltol=1e-3

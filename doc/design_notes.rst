@@ -431,8 +431,8 @@ miss is on the pending list.
 A three-sigma threshold step on one steering device read -74.3 dBc, while a three-sigma length
 step read -89.2 dBc and slowing its gate through 3 or 8 kohm did not help (scratch feedthrough
 runs, 2026-12-21). The charge that the last steering device to open leaves on the hub follows its
-threshold, and in P2 and P4 that is a different device. The wide steering (now 6/0.2, for less
-threshold spread at the same resistance) opens on P while a 1.5/0.2 copy still ties each feedback
+threshold, and in P2 and P4 that is a different device. On branch quarter the wide steering
+(6/0.2 instead of 4/0.13, for less threshold spread at the same resistance) opens on P while a 1.5/0.2 copy still ties each feedback
 capacitor to its hub, and the copy opens on a split line about 0.3 ns later, made by a weak
 pull-up and an inverter for each P line. The output switches follow the split line. A 0.5 um copy
 on the late line gained nothing, because it opened while the wide gate was still falling. With
@@ -495,7 +495,9 @@ dropped.
 Part of what was left came from the sampling bench itself. The input jumped 0.2 V in no time
 where the tone gave way to the triangle, and that step kicked a held gate 31 to 42 mV below
 ground through the switch's overlap. The tone now crosses mid-rail rising as the triangle starts,
-and the bench reads 1.353 V at ff_hot and 1.141 V at ss_cold (sampling, 2026-12-21). What remains
+and with the resized bootstraps the bench reads 1.353 V at ff_hot and 1.141 V at ss_cold
+(sampling, 2026-12-21). With the committed bootstraps it still reads 1.377 V at ff_hot (sampling,
+clean-clone CI run of 20567c2, 2026-12-21). What remains
 are 15 to 35 mV overshoots of the sample, hold and late lines and the PMOS gate node, each shorter
 than 100 ps, and the stack of the pull-down floating briefly at the start of a track. At 1.32 V
 the row leaves no room for any of them, and it stays on the pending list after these three
@@ -543,9 +545,10 @@ modulator stopped at tt at 4.92 us with "timestep too small, cause unrecorded" a
 1.25e-21 s, right on a rising clock edge (modulator, tt, clean-clone CI run of 3dd588f,
 2026-12-21). No device or node is named, as at ss_hot and ff_hot before. That suggests the step
 control around the clock edge, where the d_cosim sequencer's input bridge sees its clock cross,
-rather than a circuit node, but it is not shown yet. The three changes went back to their branches, so that the
-committed netlists are those whose whole-modulator runs reached the end at every corner. They
-return once the stop is understood, each with a whole-modulator run at every corner.
+rather than a circuit node, but it is not shown yet. The three changes went back to their
+branches, so that the committed netlists are those whose whole-modulator runs reached the end at
+every corner. They return once the stop is understood, each with a whole-modulator run at every
+corner.
 
 Faults at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -563,8 +566,8 @@ At ss, 1.08 V and -20 C with best-case passives, four DAC latches closed on the 
 DAC steps took the wrong sign (comparator, ss_cold_bcs, 2026-12-21). The latch delay came from
 rppd and cap_cmim, which best-case passives shortened to 1.71 ns, while the slow transistors kept
 the comparator's bit as late as 2.83 ns. Its comment said about 1 ns, and it measured 2.3 ns at
-ss_cold and 1.6 ns at tt. A weak 0.15/0.5 inverter now charges the gates of a long inverter in
-each set, and the latch closes about 4.5 ns after the strobe at ss_cold and ss_cold_bcs, at least
+ss_cold and 1.6 ns at tt. On branch dac a weak 0.15/0.5 inverter charges the gates of a long
+inverter in each set, and the latch closes about 4.5 ns after the strobe at ss_cold and ss_cold_bcs, at least
 2.2 ns after the latest bit. The delay follows supply and temperature but only weakly the
 process (1.3 times from ss_cold to ff_hot against 3 times for the comparator), so the margin at
 the slow corners carries it. The comparator bench reads no error at the four corners and the
